@@ -1,0 +1,54 @@
+# Inscad build and test
+
+PDK_ROOT ?= /opt/pdk
+CELL_LIB  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS   = $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
+            en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
+            dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
+
+.PHONY: all logic cells unit signoff test clean
+
+all: logic cells
+	signoff sim signoff/inscad.toml convert --corner tt
+	@grep '^conversion' build/signoff/inscad.sim.convert/spec/convert/tt/run.log
+
+logic: build/sar/inscad_sar.vvp
+
+cells: build/synth/inscad_sar_cells.sp
+
+build/sar/inscad_sar.vvp: rtl/inscad_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/synth/cells.lib: $(CELL_LIB)
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/synth/inscad_sar_cells.v: rtl/inscad_sar.sv synth/sar_cells.ys build/synth/cells.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log synth/sar_cells.ys
+
+build/synth/inscad_sar_cells.sp: build/synth/inscad_sar_cells.v tools/cells_to_spice.py
+	python3 tools/cells_to_spice.py $< $(CELL_SPICE) $@ --name inscad_sar_cells --ports "$(SAR_PORTS)"
+
+build/logic/sar_tb.vvp: rtl/inscad_sar.sv tests/logic/sar_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+unit: build/logic/sar_tb.vvp
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+	vvp -n build/logic/sar_tb.vvp | tee build/logic/sar_tb.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/sar_tb.log
+
+signoff: logic cells
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+* Converter pins
+* The deck that includes this file gives the input stimulus as voltages stim_p and stim_n in
+* microamps, and the SAR logic.
+
+* supply
+VDD VDD 0 {vdd}
+
+* reference pin: 20 uA from a 100 MOhm, 1 pF source
+IIREF 0 IREF 20u
+RIREF IREF 0 100Meg
+CIREF IREF 0 1p
+
+* input pins from 100 MOhm, 1 pF sources
+GINP 0 INP stim_p 0 1u
+RINP INP 0 100Meg
+CINP INP 0 1p
+GINN 0 INN stim_n 0 1u
+RINN INN 0 100Meg
+CINN INN 0 1p
+
+* clock with 1 ns edges through 100 Ohm
+VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
+RCLK CLK_SOURCE CLK 100
+
+* reset released in the third cycle
+VRST RST_N 0 PWL(0 0 450n 0 451n {vdd})
+
+* analog top level
+Xdut INP INN IREF CLK TRACK EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
++ EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 CMP CLK_SAR VDD 0 inscad

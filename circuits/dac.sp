@@ -1,0 +1,60 @@
+* Current DAC core
+.subckt dac VBN VGL VCL ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
++ EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD VSS
+
+* P side
+XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Reference sink, a copy of the bias diode. At 20 uA and 0.2 V it is at the edge of saturation with
+* gm/I = 3.9/V at tt (5.9/V at ss -40 C). sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device, so the P/N ratio
+* has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
+* L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
+XLP AP VGL TP1 TP2 TP3 TP4 TP5 TP6 TP7 TPT VSS ladder
+XSP1 TP1 ACCP VDD EN_P1 VCL VDD VSS steer wcas=8 lcas=0.5
+XSP2 TP2 ACCP VDD EN_P2 VCL VDD VSS steer wcas=4 lcas=0.5
+XSP3 TP3 ACCP VDD EN_P3 VCL VDD VSS steer wcas=2 lcas=0.5
+XSP4 TP4 ACCP VDD EN_P4 VCL VDD VSS steer wcas=1 lcas=0.5
+XSP5 TP5 ACCP VDD EN_P5 VCL VDD VSS steer wcas=0.5 lcas=0.5
+XSP6 TP6 ACCP VDD EN_P6 VCL VDD VSS steer wcas=0.5 lcas=1
+XSP7 TP7 ACCP VDD EN_P7 VCL VDD VSS steer wcas=0.5 lcas=2
+* cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
+XMTP VDD VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* termination cascode to the dump, same size as the leg 7 cascodes
+
+* N side
+XMSN AN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Reference sink, a copy of the bias diode. At 20 uA and 0.2 V it is at the edge of saturation with
+* gm/I = 3.9/V at tt (5.9/V at ss -40 C). sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device, so the P/N ratio
+* has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
+* L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
+XLN AN VGL TN1 TN2 TN3 TN4 TN5 TN6 TN7 TNT VSS ladder
+XSN1 TN1 ACCN VDD EN_N1 VCL VDD VSS steer wcas=8 lcas=0.5
+XSN2 TN2 ACCN VDD EN_N2 VCL VDD VSS steer wcas=4 lcas=0.5
+XSN3 TN3 ACCN VDD EN_N3 VCL VDD VSS steer wcas=2 lcas=0.5
+XSN4 TN4 ACCN VDD EN_N4 VCL VDD VSS steer wcas=1 lcas=0.5
+XSN5 TN5 ACCN VDD EN_N5 VCL VDD VSS steer wcas=0.5 lcas=0.5
+XSN6 TN6 ACCN VDD EN_N6 VCL VDD VSS steer wcas=0.5 lcas=1
+XSN7 TN7 ACCN VDD EN_N7 VCL VDD VSS steer wcas=0.5 lcas=2
+* cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
+XMTN VDD VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* termination cascode to the dump, same size as the leg 7 cascodes
+
+* wire estimates
+Cw_AP AP VSS 10f
+Cw_TP1 TP1 VSS 5f
+Cw_TP2 TP2 VSS 5f
+Cw_TP3 TP3 VSS 5f
+Cw_TP4 TP4 VSS 5f
+Cw_TP5 TP5 VSS 5f
+Cw_TP6 TP6 VSS 5f
+Cw_TP7 TP7 VSS 5f
+Cw_TPT TPT VSS 5f
+Cw_AN AN VSS 10f
+Cw_TN1 TN1 VSS 5f
+Cw_TN2 TN2 VSS 5f
+Cw_TN3 TN3 VSS 5f
+Cw_TN4 TN4 VSS 5f
+Cw_TN5 TN5 VSS 5f
+Cw_TN6 TN6 VSS 5f
+Cw_TN7 TN7 VSS 5f
+Cw_TNT TNT VSS 5f
+.ends

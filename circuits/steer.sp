@@ -1,0 +1,32 @@
+* Two-way current steering switch
+.subckt steer T ACC DUMP EN VCL VDD VSS wcas=8 lcas=0.5
+
+* input inverter
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum size, drives one gate pair
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* twice the nfet for balanced edges
+
+* make-before-break drivers on VCL
+* Each driver turns its cascode on through a strong pull-up and off through a long pull-down, so the
+* cascode that takes the leg conducts before the other one lets go.
+XMAP GA ENB VCL VCL sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt turns the node cascode on within about 1 ns from only VCL; a gate at VDD holds it firmly off
+XMAN GA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long channel makes the turn-off several times slower than the turn-on
+XMDP GD EN VCL VCL sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as XMAP, for the dump cascode
+XMDN GD EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* same as XMAN
+
+* switched cascodes
+XMCA ACC GA T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+* width scales with the leg current (8 um at 10 uA), so every leg terminal sits at the same voltage
+XMCD DUMP GD T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+* same size as the node cascode, so the terminal does not move when the leg is steered
+
+* wire estimates
+Cw_ENB ENB VSS 2f
+Cw_GA GA VSS 3f
+Cw_GD GD VSS 3f
+.ends

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written it and who read only the
+specification and the plan. They worked concrete cases by hand and reported only faults they could show. A second
+reading of the plan added two comparator cases, C1 and C2. Each finding below keeps its failing case, its severity,
+what was done and the bench or run that covers it now. A finding whose covering bench is not built yet has a row in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A static mirror from ACCP into the comparator node could not both match and settle, so code 65 read 63, and
+       the SIGN cycle started from a memory in cut-off.
+     - serious
+     - Each node has its own current memory, which learns that node's current and then feeds the other node, so no
+       matched mirror is needed. Leg 1 of each ladder keeps both memories conducting in TRACK and RESET.
+     - convert (code 65 at every corner); comparator bench at icm = 10 uA, which includes the SIGN-like decision.
+       memory_stability is pending.
+   * - R2
+     - Mirror error and reset injection exceeded the 40 nA test signal at icm = 40 uA.
+     - serious
+     - The memories remove the ratio error. The comparator's systematic offset budget is 10 nA, its injection budget
+       5 nA.
+     - comparator bench, -40 nA window at icm = 40 uA (comparator_resolve)
+   * - R3
+     - The latch input rests near 0.9 V, so half the supply upward ends at or above VDD and one polarity could not
+       meet the resolve time.
+     - serious
+     - The resolve time ends when each latch input has covered 90 % of the way from its starting level to the rail
+       of the correct decision, per polarity, and the strobed bit must be right or no figure is printed.
+     - tools/resolve.py and its tests; comparator bench
+   * - R4
+     - The comparator bench loaded ACCN with the 1 pF pin source, giving about 500 ns to resolve 40 nA.
+     - serious
+     - Only the pins are fed from 100 MOhm and 1 pF sources. The comparator bench drives its nodes through the real
+       track-and-holds in hold and the real dac.
+     - comparator bench
+   * - R5
+     - SFDR counted the DC bin, which alone limits it to about 42 dB.
+     - serious
+     - The mean is removed and the largest spur is searched in bins 1 to N/2 without the carrier.
+     - pending with the model and its spectrum bench
+   * - R6
+     - The stack under the nodes did not fit at the slow corner.
+     - serious
+     - Single-device reference sinks at about 0.2 V with the bias diode's drain at the same voltage, steering by two
+       switched lvt cascodes scaled with the leg current, make-before-break.
+     - convert and cmsweep at the slow corner; the dac_legs bench prints the operating point of the stack with the
+       margin of each device at the slow corner
+   * - R7
+     - Switches near 0.9 V did not conduct at the slow corner.
+     - serious
+     - Every switch or follower between 0.8 and 1.2 V is a body-tied lvt device or a transmission gate. The
+       track-and-hold memory gate stays below 0.75 V at 30 uA.
+     - comparator bench at -40 C; th_loop (th_stability)
+   * - R8
+     - The nfet follower could not hold its node in ADD1 of code 128 at the slow corner.
+     - serious
+     - Body-tied low-threshold followers.
+     - comparator bench prints the node excursion at +19.8 and -19.8 uA; comparator_stability is pending
+   * - R9
+     - A 9 by 5.6 um unit falls in the kit's bin with twice the mismatch, and DNL at code 128 would fail.
+     - serious
+     - Ladder units of W = 8 um, L = 13 um, each its own instance; the reference sinks are sized from the matching
+       budget by hand. DNL and INL stay pending until the model exists.
+     - pending (dnl, inl) until the model exists
+   * - R10
+     - The code-error budget summed to 2.03 LSB.
+     - serious
+     - The budget is rebuilt to 1.32 LSB.
+     - convert at every corner (code_error)
+   * - R11
+     - The latch strobe and the comparator reset shared one edge.
+     - minor
+     - PH_SAMPLE starts 3 to 5 ns after the strobe.
+     - clkgen_dev bench; comparator bench
+   * - R12
+     - The transfer function and the decision rule disagreed at exact transitions.
+     - minor
+     - DOUT = 127 + ceil(I_d / LSB).
+     - tests/logic/sar_tb.sv (every transition); tools/codes.py tests
+   * - R13
+     - DONE was defined two ways.
+     - minor
+     - DONE is high for one cycle after every conversion.
+     - tests/logic/sar_tb.sv (three equal codes in a row)
+   * - R14
+     - The supply bench missed the logic's current.
+     - minor
+     - The supply bench runs the logic as kit standard cells synthesized by Yosys from the same RTL.
+     - supply bench (supply_current)
+   * - C1
+     - A comparator memory cannot learn its current while the feedback stage holds the node at its trip point.
+     - serious
+     - FIX_C1
+     - COVER_C1
+   * - C2
+     - The noise budget omits the kT/C noise that the memories sample and hold.
+     - serious
+     - FIX_C2
+     - COVER_C2

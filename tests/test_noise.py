@@ -1,0 +1,92 @@
+"""Tests of the comparator noise estimate."""
+
+import contextlib
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import noise  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run(*arguments):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+        status = noise.main(list(arguments))
+    return status, output.getvalue()
+
+
+def figure(text, name):
+    for line in text.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} not printed in:\n{text}")
+
+
+class Noise(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.learn = os.path.join(self.folder.name, "learn.txt")
+        self.compare = os.path.join(self.folder.name, "compare.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, gate_noise, gm, density, start=1e3, stop=1e11, points=400):
+        with open(self.learn, "w") as handle:
+            handle.write(f"gate_noise_v memory_gm_s\n{gate_noise} {gm}\n")
+        lines = ["frequency input_noise"]
+        decades = math.log10(stop / start)
+        for index in range(int(decades * points) + 1):
+            frequency = start * 10 ** (index / points)
+            value = density(frequency) if callable(density) else density
+            lines.append(f"{frequency:.9g} {value:.9g}")
+        with open(self.compare, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def test_white_noise_through_the_integration_window(self):
+        # White density S over sinc squared integrates to S^2 / (2 T): 1 pA/rtHz over 100 ns gives 2.236 nA
+        self.write(0.0, 1e-4, 1e-12)
+        status, text = run(self.learn, self.compare)
+        self.assertEqual(status, 0, text)
+        self.assertAlmostEqual(figure(text, "compare_noise_na"), math.sqrt(1e-24 / 2e-7) * 1e9, delta=0.03)
+
+    def test_integration_time_scales_the_result(self):
+        self.write(0.0, 1e-4, 1e-12)
+        status, text = run(self.learn, self.compare, "--integration", "25e-9")
+        self.assertAlmostEqual(figure(text, "compare_noise_na"), 2 * math.sqrt(1e-24 / 2e-7) * 1e9, delta=0.06)
+
+    def test_held_noise_of_two_memories(self):
+        # 157 uV on a gate with 270 uS is 42.4 nA per memory, 30 nA on the difference
+        self.write(157e-6, 270e-6, 0.0)
+        status, text = run(self.learn, self.compare)
+        self.assertAlmostEqual(figure(text, "learn_noise_na"), 157e-6 * 270e-6 / math.sqrt(2) * 1e9, delta=0.01)
+        self.assertAlmostEqual(figure(text, "noise_na"), 29.97, delta=0.05)
+
+    def test_parts_add_in_power(self):
+        self.write(100e-6, 100e-6 * math.sqrt(2) * 3 / 1e-2, 0.0)
+        status, text = run(self.learn, self.compare)
+        held = figure(text, "learn_noise_na")
+        self.write(100e-6, 100e-6 * math.sqrt(2) * 3 / 1e-2, 1e-12)
+        status, text = run(self.learn, self.compare)
+        compared = figure(text, "compare_noise_na")
+        self.assertAlmostEqual(figure(text, "noise_na"), math.hypot(held, compared), delta=0.01)
+
+    def test_missing_and_garbled_input(self):
+        self.write(1e-4, 1e-4, 1e-12)
+        self.assertNotEqual(run(os.path.join(CASES, "no_such_file.txt"), self.compare)[0], 0)
+        self.assertNotEqual(run(self.learn, os.path.join(CASES, "codes_garbled_value.txt"))[0], 0)
+        self.assertNotEqual(run(self.learn, os.path.join(CASES, "codes_empty.txt"))[0], 0)
+
+    def test_negative_transconductance_is_refused(self):
+        self.write(1e-4, -1e-4, 1e-12)
+        self.assertNotEqual(run(self.learn, self.compare)[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
