@@ -10,6 +10,10 @@
 .include pins.sp
 .include logic_cosim.sp
 
+* supply, and reset released in the third cycle
+VDD VDD 0 {vdd}
+.param reset_release=450n
+
 * Zero difference at common modes of 10, 15, 20, 25 and 30 uA. Each new input is applied in the
 * RESET cycle before the conversion that samples it.
 VSTIMP stim_p 0 PWL(0 10

@@ -9,6 +9,10 @@
 .include ../circuits/inscad.sp
 .include pins.sp
 
+* supply, and reset released in the third cycle
+VDD VDD 0 {vdd}
+.param reset_release=450n
+
 .param icm=10u
 * Node current icm: the held input alone at 10 uA, or 30 uA held plus leg 1 at 40 uA
 .param held={min(icm, 30u) * 1e6}

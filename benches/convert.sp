@@ -10,6 +10,10 @@
 .include pins.sp
 .include logic_cosim.sp
 
+* supply, and reset released in the third cycle
+VDD VDD 0 {vdd}
+.param reset_release=450n
+
 * Codes 3, 65, 128, 190 and 252 at their centres, common mode 20 uA. Each new input is applied in
 * the RESET cycle before the conversion that samples it.
 VSTIMP stim_p 0 PWL(0 10.2734
@@ -44,6 +48,7 @@ VSTIMN stim_n 0 PWL(0 29.7266
 .control
 set num_threads=1
 tran 2n 11.1u
+rusage totaltime tranpoints
 
 * Stack operating point, read at the slow corner for the headroom: ACCP holds legs 1 to 6 late in the
 * sample phase of ADD7 in the first conversion (code 3). Each margin is the drain-source voltage less the

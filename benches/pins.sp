@@ -1,9 +1,6 @@
 * Converter pins
-* The deck that includes this file gives the input stimulus as voltages stim_p and stim_n in
-* microamps, and the SAR logic.
-
-* supply
-VDD VDD 0 {vdd}
+* The deck that includes this file gives the supply, the reset release time reset_release, the input
+* stimulus as voltages stim_p and stim_n in microamps, and the SAR logic.
 
 * reference pin: 20 uA from a 100 MOhm, 1 pF source
 IIREF 0 IREF 20u
@@ -22,8 +19,8 @@ CINN INN 0 1p
 VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
 RCLK CLK_SOURCE CLK 100
 
-* reset released in the third cycle
-VRST RST_N 0 PWL(0 0 450n 0 451n {vdd})
+* reset
+VRST RST_N 0 PWL(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
 
 * analog top level
 Xdut INP INN IREF CLK TRACK EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7

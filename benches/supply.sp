@@ -10,6 +10,10 @@
 .include pins.sp
 .include ../build/synth/inscad_sar_cells.sp
 
+* supply, and reset released in the third cycle
+VDD VDD 0 {vdd}
+.param reset_release=450n
+
 * both inputs at 30 uA
 VSTIMP stim_p 0 30
 VSTIMN stim_n 0 30

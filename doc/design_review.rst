@@ -100,10 +100,21 @@ signoff/pending.
    * - C1
      - A comparator memory cannot learn its current while the feedback stage holds the node at its trip point.
      - serious
-     - FIX_C1
-     - COVER_C1
+     - The case holds for the plan. With the followers on while the memory learns, they hold the node near the
+       inverter trip point, below the memory's own diode voltage, so the memory carries 17 times a 10 uA node
+       current at tt and 5 times at slow, and the sink follower takes the excess (review_followers). The built
+       comparator turns its followers off in the sample phase, so the diode-connected memory alone sets the node,
+       couples each inverter through a capacitor that is auto-zeroed in the sample phase, and drives the follower
+       gates through a capacitor that is reset to the node.
+     - review_followers (the plan's form, run with signoff sim); comparator bench at every corner, both node
+       currents and both temperatures (comparator_resolve)
    * - C2
      - The noise budget omits the kT/C noise that the memories sample and hold.
      - serious
-     - FIX_C2
-     - COVER_C2
+     - The case holds. The noise bench adds the kT/C noise held on each memory gate, from .noise in the learning
+       state times the memory's transconductance, to the compare phase, and refers both to the current
+       difference. Each memory's error reaches the decision once while the difference reaches it twice, so two
+       memories give their own noise over the square root of two. At 40 uA the estimate is over the 10 nA budget.
+       A larger hold capacitor lowers it but slows the learning past its 10 nA settling limit, so the trade-off is
+       not closed.
+     - comparator_noise (own row, pending with its figure)

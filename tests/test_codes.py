@@ -135,6 +135,12 @@ class Measure(unittest.TestCase):
         status, text = run("span", self.path, "--conversions", "5", "--vdd", "1.8")
         self.assertEqual(figure(text, "code_span_lsb"), 2)
 
+    def test_figure_name(self):
+        write_run(self.path, [(20 + centre_ua(190) / 2, 20 - centre_ua(190) / 2, 192)])
+        status, text = run("error", self.path, "--conversions", "1", "--vdd", "1.8", "--figure-name", "first_error_lsb")
+        self.assertEqual(figure(text, "first_error_lsb"), 2)
+        self.assertNotIn("max_error_lsb", text)
+
     def test_wrong_count_fails(self):
         write_run(self.path, self.centres([3, 65, 128, 190, 252]))
         status, text = run("error", self.path, "--conversions", "4", "--vdd", "1.8")

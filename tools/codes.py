@@ -107,6 +107,7 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata table, relative to SIGNOFF_DIR when that is set")
     parser.add_argument("--conversions", type=int, required=True)
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--figure-name", default=None, help="name to print the figure under")
     arguments = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.table)
@@ -128,10 +129,12 @@ def main(argv=None):
     for index, (difference, ideal, code) in enumerate(results, start=1):
         print(f"conversion {index}: I_d {difference * 1e6:+.4f} uA, ideal {ideal}, code {code}")
     if arguments.figure == "error":
-        print(f"max_error_lsb = {max(abs(code - ideal) for _, ideal, code in results)}")
+        name = arguments.figure_name or "max_error_lsb"
+        print(f"{name} = {max(abs(code - ideal) for _, ideal, code in results)}")
     else:
+        name = arguments.figure_name or "code_span_lsb"
         codes = [code for _, _, code in results]
-        print(f"code_span_lsb = {max(codes) - min(codes)}")
+        print(f"{name} = {max(codes) - min(codes)}")
     return 0
 
 

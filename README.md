@@ -15,7 +15,46 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
     INN ─>[th N]──────────────┘              └────────────────────────────────────┘
     CLK ─>[clkgen]─> comparator phases, CLK_SAR ─> sar
 
-RESULTS_TABLE
+## Results
+
+The table shows every row of the locked specification limits, and the project's own noise row, as the last whole
+run measured them: RUN_NAME. Every transistor figure comes from the schematic netlists with junction areas and
+estimated wire loads, at the typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C)
+corners. No layout is drawn yet, so no figure comes from an extracted netlist. Worst means the worst value over
+the corners and conditions that the row covers.
+
+| Row | Limit | Measured | Worst at | Status |
+|---|---|---|---|---|
+| function_tt | at most 1.5 LSB | FIG_FUNCTION | tt | met |
+| code_error | at most 1.5 LSB | FIG_CODE | FIG_CODE_AT | met on the schematic ladder; the extracted ladder is pending |
+| cm_shift | at most 1 LSB | FIG_CM | every corner | met |
+| comparator_resolve | at most 100 ns | FIG_RESOLVE | FIG_RESOLVE_AT | met |
+| supply_current | at most 300 uA | FIG_SUPPLY | tt | met |
+| th_stability | at least 45 deg | FIG_TH | FIG_TH_AT | met |
+| comparator_noise (own row) | at most 10 nA | FIG_NOISE | FIG_NOISE_AT | pending: the held memory noise is over budget |
+| dnl | at most 0.9 LSB | not built | | pending: the model |
+| inl | at most 1.5 LSB | not built | | pending: the model |
+| dnl_stretch | at most 0.5 LSB (stretch) | not built | | pending: the model |
+| sfdr | at least 45 dB | not built | | pending: the model |
+| model_agreement | at most 1 LSB | not built | | pending: the model |
+| comparator_stability | at least 45 deg | not built | | pending: loop-gain bench |
+| memory_stability | at least 45 deg | not built | | pending: loop-gain bench |
+| startup | at most 1.5 LSB | not built | | pending: power-up bench |
+| logic_bench | 0 failures | not built | | pending: bench around the model |
+| logic_reset | 0 unknown outputs | not built | | pending: reset test |
+| flow_violations | 0 | not built | | pending: OpenROAD flow script |
+| flow_setup_slack | at least 0 ns | not built | | pending: OpenROAD flow script |
+| flow_hold_slack | at least 0 ns | not built | | pending: OpenROAD flow script |
+
+The codes of the convert bench at the code centres 3, 65, 128, 190 and 252 were FIG_CODES_TT at tt, FIG_CODES_SLOW
+at slow and FIG_CODES_FAST at fast. The cmsweep bench read 127 at every common mode from 10 to 30 uA at every corner.
+The planted fault (P and N steering enables swapped at the dac) FIG_FAULT.
+
+Simulation time, from the same run: the convert bench, an 11.1 us transient of the whole converter, took FIG_SPEED
+on one core, and the whole of CI took FIG_CI on 8 cores.
+
+Only SIGNOFF PASS is signed off. The last run ended in FIG_VERDICT, because the rows above marked pending stand in
+signoff/pending, which lists every row, cell and fault that is not built or not met yet.
 
 ## Transfer function
 
@@ -49,7 +88,7 @@ Each analog block is one hand-written SPICE subcircuit in circuits/, with the re
 | ladder | circuits/ladder.sp | MOS R-2R current divider of unit nfet_01v8 devices, each its own instance |
 | steer | circuits/steer.sp | two switched low-threshold cascodes, make-before-break |
 | dac | circuits/dac.sp | P and N ladders, their reference sinks, 14 steering cells and the terminations |
-| comparator | circuits/comparator.sp | one self-cascoded current memory and one inverter-feedback stage on each node, output exchange, gain stages, regenerative latch and SR latch |
+| comparator | circuits/comparator.sp | a self-cascoded current memory and an inverter-feedback stage on each node, the output exchange, a differential stage on the two stage outputs, a regenerative latch and an SR latch |
 | clkgen | circuits/clkgen.sp | comparator phases and CLK_SAR, delayed by a current-starved inverter chain |
 | top level | circuits/inscad.sp | the analog blocks wired together, with wire estimates |
 | sar | rtl/inscad_sar.sv | SAR conversion control in SystemVerilog |
@@ -85,4 +124,25 @@ The measurements that the project writes (codes, resolve time, phase margin) liv
 tests/. A planted circuit fault in tests/faults/ swaps the P and N steering enables at the dac, and signoff checks
 that function_tt then fails.
 
-DESIGN_NOTES
+## Where the circuits depart from the plan
+
+- In the sample phase the comparator's feedback followers are off and each diode-connected memory alone sets its
+  node, one source-gate voltage below VDD. Each inverter is coupled to its node through a capacitor and
+  auto-zeroed, and the follower gates are driven through a capacitor that is reset to the node, so the compare
+  phase starts at the trip point with both followers off. With the followers on, they fight the learning memory.
+- A differential stage compares the two inverter-feedback outputs before the latch. The error that both memories
+  hold alike then cancels, where single-ended gain stages let it drift both latch inputs together.
+- The nodes therefore sit at 0.82 V (slow, 40 uA) up to about 1.6 V (fast, 10 uA), higher than the plan's window at
+  the fast corner. The sinks under the nodes are cascodes, and the convert and cmsweep benches pass there.
+- The track-and-hold has a second, low-threshold cascode between its memory cascode and the output switch, which
+  keeps the memory's drain still between track and hold. Its gate dummy is 0.42 of the switch, because only about
+  40 % of the switch charge reaches the memory gate.
+- The reference sinks run at the edge of their linear region for matching per area, and the bias diode is cascoded
+  by a full replica ladder so that its drain matches node A. The ladder legs are 7.55 um wide against 8 um series
+  units, because equal units put 51.3 % of each node's current into its leg in the kit's models.
+
+## Documents
+
+The plan's design review, with the case that each finding showed and the bench that covers it, is in
+doc/design_review.rst. Every design failure met while the blocks were built has a short note in doc/failures/ with
+its cause and fix. The datasheet is not written yet and stands in signoff/pending.
