@@ -48,7 +48,7 @@ VSTIMN stim_n 0 PWL(0 29.7266
 .control
 set num_threads=1
 tran 2n 11.1u
-rusage totaltime tranpoints
+rusage trantime tranpoints
 
 * Stack operating point, read at the slow corner for the headroom: ACCP holds legs 1 to 6 late in the
 * sample phase of ADD7 in the first conversion (code 3). Each margin is the drain-source voltage less the

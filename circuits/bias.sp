@@ -5,26 +5,26 @@
 XMD D0 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * same device as each reference sink in the dac, so that both copy IREF at the same drain voltage
 * replica ladder, its terminals tied together, keeps D0 exactly where node A of each ladder sits
-XMRL1 TR VGL D0 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL1 TR VGL D0 VSS sky130_fd_pr__nfet_01v8 W=7.33 L=13 ad=2.1257 as=2.1257 pd=15.2400 ps=15.2400
 XMRS1A R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRS1B R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL2 TR VGL R2 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL2 TR VGL R2 VSS sky130_fd_pr__nfet_01v8 W=7.18 L=13 ad=2.0822 as=2.0822 pd=14.9400 ps=14.9400
 XMRS2A R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRS2B R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL3 TR VGL R3 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL3 TR VGL R3 VSS sky130_fd_pr__nfet_01v8 W=7.175 L=13 ad=2.0807 as=2.0807 pd=14.9300 ps=14.9300
 XMRS3A R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRS3B R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL4 TR VGL R4 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL4 TR VGL R4 VSS sky130_fd_pr__nfet_01v8 W=7.34 L=13 ad=2.1286 as=2.1286 pd=15.2600 ps=15.2600
 XMRS4A R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRS4B R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL5 TR VGL R5 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL5 TR VGL R5 VSS sky130_fd_pr__nfet_01v8 W=7.575 L=13 ad=2.1967 as=2.1967 pd=15.7300 ps=15.7300
 XMRS5A R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRS5B R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL6 TR VGL R6 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL6 TR VGL R6 VSS sky130_fd_pr__nfet_01v8 W=7.705 L=13 ad=2.2344 as=2.2344 pd=15.9900 ps=15.9900
 XMRS6A R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRS6B R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL7 TR VGL R7 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
-XMRT TR VGL R7 VSS sky130_fd_pr__nfet_01v8 W=7.55 L=13 ad=2.19 as=2.19 pd=15.68 ps=15.68
+XMRL7 TR VGL R7 VSS sky130_fd_pr__nfet_01v8 W=7.505 L=13 ad=2.1764 as=2.1764 pd=15.5900 ps=15.5900
+XMRT TR VGL R7 VSS sky130_fd_pr__nfet_01v8 W=7.5 L=13 ad=2.1750 as=2.1750 pd=15.5800 ps=15.5800
 * same units and connection as the dac ladders
 XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * replica of a steering cascode at twice the leg 1 current, so TR sits at the leg terminal voltage

@@ -1,16 +1,17 @@
 """Tests of the code measurement."""
 
-import contextlib
-import io
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+from helpers import CASES, figure, run as run_main
 import codes  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+def run(*arguments):
+    return run_main(codes.main, *arguments)
+
+
 VDD = 1.8
 LSB_UA = codes.LSB * 1e6
 
@@ -44,20 +45,6 @@ def write_run(path, conversions, cycle=2e-6, step=10e-9, late_change=None):
         lines.append(" ".join(f"{value:.9g}" for value in [time, track, done, *bits, stim_p, stim_n]))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-
-
-def run(*arguments):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
-        status = codes.main(list(arguments))
-    return status, output.getvalue()
-
-
-def figure(text, name):
-    for line in text.splitlines():
-        if line.startswith(name + " = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"{name} not printed in:\n{text}")
 
 
 class IdealCode(unittest.TestCase):

@@ -1,31 +1,16 @@
 """Tests of the comparator noise estimate."""
 
-import contextlib
-import io
 import math
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+from helpers import CASES, figure, run as run_main
 import noise  # noqa: E402
-
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def run(*arguments):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
-        status = noise.main(list(arguments))
-    return status, output.getvalue()
-
-
-def figure(text, name):
-    for line in text.splitlines():
-        if line.startswith(name + " = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"{name} not printed in:\n{text}")
+    return run_main(noise.main, *arguments)
 
 
 class Noise(unittest.TestCase):

@@ -1,17 +1,16 @@
 """Tests of the phase-margin measurement."""
 
-import contextlib
-import io
 import math
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+from helpers import CASES, figure, run as run_main
 import phase_margin  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+def run(*arguments):
+    return run_main(phase_margin.main, *arguments)
 
 
 def two_pole(gain, first, second, sign=1.0, zero=None):
@@ -48,20 +47,6 @@ def write_sweep(path, loop, points=40, start=1e2, stop=1e10):
         handle.write("\n".join(lines) + "\n")
 
 
-def run(path):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
-        status = phase_margin.main([path])
-    return status, output.getvalue()
-
-
-def figure(text):
-    for line in text.splitlines():
-        if line.startswith("phase_margin_deg = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"phase_margin_deg not printed in:\n{text}")
-
-
 class PhaseMargin(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -75,20 +60,20 @@ class PhaseMargin(unittest.TestCase):
         write_sweep(self.path, loop)
         status, text = run(self.path)
         self.assertEqual(status, 0, text)
-        self.assertAlmostEqual(figure(text), expected_margin(loop), delta=0.5)
-        self.assertAlmostEqual(figure(text), 51.8, delta=1.0)
+        self.assertAlmostEqual(figure(text, "phase_margin_deg"), expected_margin(loop), delta=0.5)
+        self.assertAlmostEqual(figure(text, "phase_margin_deg"), 51.8, delta=1.0)
 
     def test_far_second_pole_gives_nearly_90_degrees(self):
         write_sweep(self.path, two_pole(1000, 1e3, 1e9))
         status, text = run(self.path)
-        self.assertAlmostEqual(figure(text), 89.4, delta=1.0)
+        self.assertAlmostEqual(figure(text, "phase_margin_deg"), 89.4, delta=1.0)
 
     def test_right_half_plane_zero_lowers_the_margin(self):
         loop = two_pole(1000, 1e3, 1e8, zero=2e6)
         write_sweep(self.path, loop)
         status, text = run(self.path)
-        self.assertAlmostEqual(figure(text), expected_margin(loop), delta=1.0)
-        self.assertLess(figure(text), 70)
+        self.assertAlmostEqual(figure(text, "phase_margin_deg"), expected_margin(loop), delta=1.0)
+        self.assertLess(figure(text, "phase_margin_deg"), 70)
 
     def write_points(self, points):
         """Write (frequency, magnitude, phase in degrees) points as a sweep."""
@@ -105,11 +90,11 @@ class PhaseMargin(unittest.TestCase):
         self.write_points(good_first)
         status, text = run(self.path)
         self.assertEqual(status, 0, text)
-        self.assertAlmostEqual(figure(text), 20, delta=0.5)
+        self.assertAlmostEqual(figure(text, "phase_margin_deg"), 20, delta=0.5)
         poor_first = [(1e3, 10, -10), (1e4, 2, -160), (1e5, 0.5, -160), (1e6, 2, -100), (1e7, 0.5, -100)]
         self.write_points(poor_first)
         status, text = run(self.path)
-        self.assertAlmostEqual(figure(text), 20, delta=0.5)
+        self.assertAlmostEqual(figure(text, "phase_margin_deg"), 20, delta=0.5)
 
     def test_descending_sweep_is_refused(self):
         write_sweep(self.path, two_pole(1000, 1e3, 1e6))

@@ -1,17 +1,18 @@
 """Tests of the resolve-time measurement."""
 
-import contextlib
-import io
 import math
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+from helpers import CASES, figure, run as run_main
 import resolve  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+def run(*arguments):
+    return run_main(resolve.main, *arguments)
+
+
 VDD = 1.8
 START = 0.9
 
@@ -56,20 +57,6 @@ def write_run(path, windows, step=0.2e-9, wrong_bit=None):
         handle.write("\n".join(lines) + "\n")
 
 
-def run(*arguments):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
-        status = resolve.main(list(arguments))
-    return status, output.getvalue()
-
-
-def figure(text):
-    for line in text.splitlines():
-        if line.startswith("resolve_ns = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"resolve_ns not printed in:\n{text}")
-
-
 class Resolve(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -85,29 +72,29 @@ class Resolve(unittest.TestCase):
     def test_known_time(self):
         status, text = self.measure([(False, False, 5e-9, 5e-9), (True, True, 10e-9, 10e-9)])
         self.assertEqual(status, 0, text)
-        self.assertAlmostEqual(figure(text), 10 * math.log(10), delta=0.3)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 10 * math.log(10), delta=0.3)
 
     def test_worst_of_polarities_in_both_orders(self):
         first = [(True, True, 8e-9, 8e-9), (False, True, 20e-9, 20e-9)]
         status, text = self.measure(first)
-        self.assertAlmostEqual(figure(text), 20 * math.log(10), delta=0.5)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 20 * math.log(10), delta=0.5)
         status, text = self.measure(list(reversed(first)))
-        self.assertAlmostEqual(figure(text), 20 * math.log(10), delta=0.5)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 20 * math.log(10), delta=0.5)
 
     def test_worst_of_latch_inputs(self):
         status, text = self.measure([(True, True, 6e-9, 15e-9)])
-        self.assertAlmostEqual(figure(text), 15 * math.log(10), delta=0.4)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 15 * math.log(10), delta=0.4)
         status, text = self.measure([(True, True, 15e-9, 6e-9)])
-        self.assertAlmostEqual(figure(text), 15 * math.log(10), delta=0.4)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 15 * math.log(10), delta=0.4)
 
     def test_untimed_windows_are_left_out(self):
         status, text = self.measure([(False, False, 30e-9, 30e-9), (True, True, 5e-9, 5e-9)])
-        self.assertAlmostEqual(figure(text), 5 * math.log(10), delta=0.2)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 5 * math.log(10), delta=0.2)
 
     def test_unchecked_windows_are_left_out(self):
         status, text = self.measure([None, (True, True, 5e-9, 5e-9), None])
         self.assertEqual(status, 0, text)
-        self.assertAlmostEqual(figure(text), 5 * math.log(10), delta=0.2)
+        self.assertAlmostEqual(figure(text, "resolve_ns"), 5 * math.log(10), delta=0.2)
 
     def test_wrong_strobed_bit_gives_no_figure(self):
         status, text = self.measure([(False, False, 5e-9, 5e-9), (True, True, 5e-9, 5e-9)], wrong_bit=1)

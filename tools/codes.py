@@ -52,6 +52,21 @@ def read_table(path, columns=COLUMNS, axis="time"):
     return rows
 
 
+def table_path(name):
+    """A table that a bench wrote, in SIGNOFF_DIR when that is set."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def supply_voltage(given):
+    """The supply of the run: the given value, or else SIGNOFF_VDD."""
+    if given is not None:
+        return given
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("no supply voltage given (--vdd or SIGNOFF_VDD)") from None
+
+
 def edges(rows, name, threshold, rising):
     """Times at which a logic column crosses the threshold in one direction."""
     found = []
@@ -110,15 +125,8 @@ def main(argv=None):
     parser.add_argument("--figure-name", default=None, help="name to print the figure under")
     arguments = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.table)
     try:
-        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("codes: no supply voltage given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
-        return 2
-
-    try:
-        results = conversions(read_table(path), vdd)
+        results = conversions(read_table(table_path(arguments.table)), supply_voltage(arguments.vdd))
         if len(results) != arguments.conversions:
             raise MeasureError(f"found {len(results)} conversions, expected {arguments.conversions}")
     except MeasureError as error:

@@ -3,10 +3,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-from codes import MeasureError, read_table
+from codes import MeasureError, read_table, table_path
 
 LEARN_COLUMNS = ["gate_noise_v", "memory_gm_s"]
 COMPARE_COLUMNS = ["frequency", "input_noise"]
@@ -49,14 +48,13 @@ def main(argv=None):
     parser.add_argument("--integration", type=float, default=100e-9, help="compare phase in seconds")
     arguments = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        learn_rows = read_table(os.path.join(folder, arguments.learn), LEARN_COLUMNS, axis=None)
+        learn_rows = read_table(table_path(arguments.learn), LEARN_COLUMNS, axis=None)
         if len(learn_rows) != 1:
             raise MeasureError(f"{arguments.learn} must hold one row, not {len(learn_rows)}")
         held = learn_noise(learn_rows[0])
-        compared = compare_noise(read_table(os.path.join(folder, arguments.compare), COMPARE_COLUMNS,
-                                            axis="frequency"), arguments.integration)
+        compared = compare_noise(read_table(table_path(arguments.compare), COMPARE_COLUMNS, axis="frequency"),
+                                 arguments.integration)
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

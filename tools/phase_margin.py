@@ -4,10 +4,9 @@
 import argparse
 import cmath
 import math
-import os
 import sys
 
-from codes import MeasureError, read_table
+from codes import MeasureError, read_table, table_path
 
 COLUMNS = ["frequency", "gain_re", "gain_im"]
 
@@ -59,9 +58,8 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata table of frequency, gain_re and gain_im, relative to SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.table)
     try:
-        rows = read_table(path, COLUMNS, axis="frequency")
+        rows = read_table(table_path(arguments.table), COLUMNS, axis="frequency")
         margin, frequency = phase_margin(rows)
     except MeasureError as error:
         print(f"phase_margin: {error}", file=sys.stderr)

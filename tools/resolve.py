@@ -2,10 +2,9 @@
 """Comparator resolve time from a transistor run."""
 
 import argparse
-import os
 import sys
 
-from codes import MeasureError, edges, read_table, value_at
+from codes import MeasureError, edges, read_table, supply_voltage, table_path, value_at
 
 COLUMNS = ["time", "compare", "latch_p", "latch_n", "cmp", "checked", "expect", "timed"]
 STROBE_SETTLE = 10e-9
@@ -84,16 +83,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.table)
     try:
-        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("resolve: no supply voltage given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
-        return 2
-
-    try:
-        rows = read_table(path, COLUMNS)
-        worst = resolve(rows, vdd, arguments.rising_for_one)
+        vdd = supply_voltage(arguments.vdd)
+        worst = resolve(read_table(table_path(arguments.table), COLUMNS), vdd, arguments.rising_for_one)
     except MeasureError as error:
         print(f"resolve: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,14 @@ equivalence does not hold. It shrinks in strong inversion (W/L of 0.2), which ne
 0.15 V more headroom under the accumulator nodes than the window allows, and it does not
 depend on whether a unit is made of one device or several in parallel.
 
-The legs and the termination are now 7.55 um wide while the series devices stay at 8 um. This
-brings leg 1 to within about +60 nA of IREF/2 at the typical corner, but the trim cannot follow
-the corners (leg 1 is about -13 nA at the slow corner and +130 nA at the fast one), and the
-deeper sections still divide unevenly (legs 4 to 6 are 20 to 40 nA low). The figure of 7.8 nA is
-not met.
+A first trim made every leg and the termination 7.55 um wide while the series devices stayed at
+8 um. Leg 1 came within about +60 nA of IREF/2 at the typical corner, but the deeper sections,
+which run in weaker inversion, still divided unevenly (legs 4 to 6 were 20 to 40 nA low). At the
+typical corner these errors alone turned the centres of codes 65 and 190 into 64 and 191, with an
+ideal comparator, at every corner.
+
+The legs are now trimmed section by section (7.33, 7.18, 7.175, 7.34, 7.575, 7.705 and 7.505 um,
+termination 7.5 um), and the bias block's replica ladder carries the same widths so that the
+reference sinks still copy IREF. With the nodes held at 0.9 V (dac_legs), leg 1 is 9 nA low at the
+typical corner and every deeper leg within 3 nA. The trim still cannot follow the corners: leg 1 is
+81 nA low at the slow corner and 63 nA high at the fast one, so the figure of 7.8 nA is not met.

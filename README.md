@@ -138,8 +138,9 @@ that function_tt then fails.
   keeps the memory's drain still between track and hold. Its gate dummy is 0.42 of the switch, because only about
   40 % of the switch charge reaches the memory gate.
 - The reference sinks run at the edge of their linear region for matching per area, and the bias diode is cascoded
-  by a full replica ladder so that its drain matches node A. The ladder legs are 7.55 um wide against 8 um series
-  units, because equal units put 51.3 % of each node's current into its leg in the kit's models.
+  by a full replica ladder so that its drain matches node A. The ladder legs are trimmed section by section, from
+  7.18 to 7.705 um against 8 um series units, because equal units put 51.3 % of each node's current into its leg in
+  the kit's models. The trim is exact at the typical corner only.
 
 ## Documents
 
