@@ -13,7 +13,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
 
 all: logic cells
 	signoff sim signoff/inscad.toml convert --corner tt
-	@grep '^conversion' build/signoff/inscad.sim.convert/spec/convert/tt/run.log
+	@grep -h '^conversion' build/signoff/inscad.sim.convert/spec/convert/tt/post.log
 
 logic: build/sar/inscad_sar.vvp
 

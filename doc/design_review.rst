@@ -53,8 +53,10 @@ signoff/pending.
      - serious
      - Single-device reference sinks at about 0.2 V with the bias diode's drain at the same voltage, steering by two
        switched lvt cascodes scaled with the leg current, make-before-break.
-     - convert and cmsweep at the slow corner; the dac_legs bench prints the operating point of the stack with the
-       margin of each device at the slow corner
+     - convert and cmsweep at the slow corner. The convert bench prints the operating point of the stack under
+       ACCP at every corner (stack_* figures: node voltages, reference sink, leg terminals, steering cascodes and
+       the track-and-hold memory and cascodes, each with its margin to saturation), and dac_legs prints the dac's
+       own stack.
    * - R7
      - Switches near 0.9 V did not conduct at the slow corner.
      - serious

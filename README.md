@@ -18,20 +18,20 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits, and the project's own noise row, as the last whole
-run measured them: RUN_NAME. Every transistor figure comes from the schematic netlists with junction areas and
-estimated wire loads, at the typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C)
-corners. No layout is drawn yet, so no figure comes from an extracted netlist. Worst means the worst value over
+run measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit 6bd63ef on
+2026-12-19. Every transistor figure comes from the schematic netlists with junction areas and estimated wire
+loads, at the typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C) corners. No layout is drawn yet, so no figure comes from an extracted netlist. Worst means the worst value over
 the corners and conditions that the row covers.
 
 | Row | Limit | Measured | Worst at | Status |
 |---|---|---|---|---|
-| function_tt | at most 1.5 LSB | FIG_FUNCTION | tt | met |
-| code_error | at most 1.5 LSB | FIG_CODE | FIG_CODE_AT | met on the schematic ladder; the extracted ladder is pending |
-| cm_shift | at most 1 LSB | FIG_CM | every corner | met |
-| comparator_resolve | at most 100 ns | FIG_RESOLVE | FIG_RESOLVE_AT | met |
-| supply_current | at most 300 uA | FIG_SUPPLY | tt | met |
-| th_stability | at least 45 deg | FIG_TH | FIG_TH_AT | met |
-| comparator_noise (own row) | at most 10 nA | FIG_NOISE | FIG_NOISE_AT | pending: the held memory noise is over budget |
+| function_tt | at most 1.5 LSB | 0 LSB | tt | met |
+| code_error | at most 1.5 LSB | 1 LSB | slow (code 128 read as 129) | met on the schematic ladder; the extracted ladder is pending |
+| cm_shift | at most 1 LSB | 0 LSB | every corner | met |
+| comparator_resolve | at most 100 ns | 24.2 ns | fast, 10 uA, 85 C | met |
+| supply_current | at most 300 uA | 174.4 uA | tt | met |
+| th_stability | at least 45 deg | 64.3 deg | slow, 30 uA | met |
+| comparator_noise (own row) | at most 10 nA | 18.4 nA | fast, 40 uA | pending: the held memory noise is over budget at 40 uA |
 | dnl | at most 0.9 LSB | not built | | pending: the model |
 | inl | at most 1.5 LSB | not built | | pending: the model |
 | dnl_stretch | at most 0.5 LSB (stretch) | not built | | pending: the model |
@@ -39,21 +39,27 @@ the corners and conditions that the row covers.
 | model_agreement | at most 1 LSB | not built | | pending: the model |
 | comparator_stability | at least 45 deg | not built | | pending: loop-gain bench |
 | memory_stability | at least 45 deg | not built | | pending: loop-gain bench |
-| startup | at most 1.5 LSB | not built | | pending: power-up bench |
+| startup | at most 1.5 LSB | 1 LSB | slow | met |
 | logic_bench | 0 failures | not built | | pending: bench around the model |
-| logic_reset | 0 unknown outputs | not built | | pending: reset test |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | flow_violations | 0 | not built | | pending: OpenROAD flow script |
 | flow_setup_slack | at least 0 ns | not built | | pending: OpenROAD flow script |
 | flow_hold_slack | at least 0 ns | not built | | pending: OpenROAD flow script |
 
-The codes of the convert bench at the code centres 3, 65, 128, 190 and 252 were FIG_CODES_TT at tt, FIG_CODES_SLOW
-at slow and FIG_CODES_FAST at fast. The cmsweep bench read 127 at every common mode from 10 to 30 uA at every corner.
-The planted fault (P and N steering enables swapped at the dac) FIG_FAULT.
+The convert bench, at the centres of codes 3, 65, 128, 190 and 252, read exactly those codes at tt and fast, and
+129 for 128 at slow. The cmsweep bench read 127 at every common mode from 10 to 30 uA at every corner. The
+comparator_noise row reads 7.1 to 7.6 nA with 10 uA nodes and 17.0 to 18.4 nA with 40 uA nodes. The start-up
+bench's first conversion after a 10 us supply ramp read 190, 189 and 190 at tt, slow and fast. Both planted faults
+were caught: with the P and N steering enables swapped at the dac, function_tt failed, and with DONE left out of the
+reset branch, logic_reset failed.
 
-Simulation time, from the same run: the convert bench, an 11.1 us transient of the whole converter, took FIG_SPEED
-on one core, and the whole of CI took FIG_CI on 8 cores.
+The whole of CI took 1377 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
+converter, took 325 s of transient analysis at tt in that run, where eight simulations shared the eight cores.
+Run alone on the same machine when it was idle (`signoff sim signoff/inscad.toml convert --corner tt`,
+2026-12-19), it took 214.6 s, which is about 193 s for 10 us, over the target of 3 minutes. That stands in
+signoff/pending.
 
-Only SIGNOFF PASS is signed off. The last run ended in FIG_VERDICT, because the rows above marked pending stand in
+Only SIGNOFF PASS is signed off. That run ended in SIGNOFF OPEN, because the rows above marked pending stand in
 signoff/pending, which lists every row, cell and fault that is not built or not met yet.
 
 ## Transfer function
@@ -119,10 +125,16 @@ from current sources with 100 MOhm and 1 pF in parallel, and CLK has 1 ns edges 
 | cmsweep | five conversions at zero difference, common mode 10 to 30 uA |
 | comparator | decisions at -9.96 uA, +40 nA and -19.8 uA, then the mirror image, through the track-and-holds and the dac |
 | supply | three conversions with both inputs at 30 uA, logic as standard cells |
+| startup | a 10 us supply ramp, reset release, and the first conversion at the centre of code 190 |
+| th_loop | loop gain of the track-and-hold in track, opened at the input switch, at 10 and 30 uA |
+| comparator_noise | .noise estimate of the held memory noise and the compare phase, at 10 and 40 uA nodes |
+| logic_reset | the SAR logic in Icarus, counting unknown output bits after reset |
 
-The measurements that the project writes (codes, resolve time, phase margin) live in tools/ and have unit tests in
-tests/. A planted circuit fault in tests/faults/ swaps the P and N steering enables at the dac, and signoff checks
-that function_tt then fails.
+The measurements that the project writes (codes, resolve time, phase margin, noise) live in tools/ and have unit
+tests in tests/. Two planted faults in tests/faults/ are applied by signoff to a copy of the project: one swaps the P
+and N steering enables at the dac and must fail function_tt, the other leaves DONE out of the SAR's reset and must
+fail logic_reset. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev and review_followers are listed
+in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run` does not run them.
 
 ## Where the circuits depart from the plan
 
