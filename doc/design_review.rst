@@ -29,7 +29,9 @@ signoff/pending.
      - serious
      - The memories remove the ratio error. The comparator's systematic offset budget is 10 nA, its injection budget
        5 nA.
-     - comparator bench, -40 nA window at icm = 40 uA (comparator_resolve)
+     - comparator bench, -40 nA window at icm = 40 uA (comparator_resolve). The injection budget is still missed
+       at tt (16.3 nA, the same on both memories), and the offset at fast with 10 uA nodes lies between 10 and
+       40 nA (comparator_dev); both stand in signoff/pending.
    * - R3
      - The latch input rests near 0.9 V, so half the supply upward ends at or above VDD and one polarity could not
        meet the resolve time.
