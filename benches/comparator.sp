@@ -9,7 +9,7 @@
 .include ../circuits/inscad.sp
 .include pins.sp
 
-* supply, and reset released in the third cycle
+* supply; the reset pin that pins.sp drives is not used here, because the logic is a stand-in
 VDD VDD 0 {vdd}
 .param reset_release=450n
 
