@@ -18,8 +18,9 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits, and the project's own noise row, as the last whole
-run measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit 2e1144d on
-2026-12-19. An earlier clean-clone run of commit 6bd63ef, with the same circuits and benches, gave the same figures. Every transistor figure comes from the schematic netlists with junction areas and estimated wire
+run measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c30b9c8 on
+2026-12-19. Earlier clean-clone runs of commits 6bd63ef and 2e1144d, with the same circuits and benches, gave the
+same figures. Every transistor figure comes from the schematic netlists with junction areas and estimated wire
 loads, at the typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C) corners. No layout is drawn yet, so no figure comes from an extracted netlist. Worst means the worst value over
 the corners and conditions that the row covers.
 
@@ -53,8 +54,8 @@ bench's first conversion after a 10 us supply ramp read 190, 189 and 190 at tt, 
 were caught: with the P and N steering enables swapped at the dac, function_tt failed, and with DONE left out of the
 reset branch, logic_reset failed.
 
-The whole of CI took 1159 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
-converter, took 300 s of transient analysis at tt in that run, where eight simulations shared the eight cores.
+The whole of CI took 1478 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
+converter, took 311 s of transient analysis at tt in that run, where eight simulations shared the eight cores.
 Run alone on the same machine when it was idle (`signoff sim signoff/inscad.toml convert --corner tt`,
 2026-12-19), it took 214.6 s, which is about 193 s for 10 us, over the target of 3 minutes. That stands in
 signoff/pending.
