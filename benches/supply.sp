@@ -1,4 +1,4 @@
-* Supply current over three conversions
+* Supply current over one conversion
 .include ../circuits/bias.sp
 .include ../circuits/clkgen.sp
 .include ../circuits/th.sp
@@ -27,10 +27,11 @@ Xsar CLK_SAR RST_N CMP TRACK EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
 
 .control
 set num_threads=1
-tran 2n 6.9u
+tran 2n 4.9u
 
-* Average over the three conversions that start with the TRACK cycle at 820 ns
-meas tran idd_average avg i(VDD) from=820n to=6820n
+* Average over the second conversion, which starts with its TRACK cycle at 2820 ns, so that the bias and
+* the comparator memories have run through one whole conversion first
+meas tran idd_average avg i(VDD) from=2820n to=4820n
 let idd_ua = -idd_average * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

@@ -1,7 +1,8 @@
 * Track-and-hold hold error
 .include ../circuits/th.sp
+.include ../circuits/bias.sp
 
-.param iin=10u vout=1.0 vcn=1.1
+.param iin=10u vout=1.0
 .param iprev={iin < 15u ? 30u : 10u}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18
 
@@ -20,12 +21,21 @@ VIMEAS PIN IN 0
 * accumulator node stand-in, a source at the node voltage through which I(OUT) is read
 VOUT OUT 0 {vout}
 
-* VCN stand-in for the bias block's output, 1.10 V behind 20 kOhm with 1 pF of line and decoupling
-VVCN VCNT 0 {vcn}
-RVCN VCNT VCN 20k
-CVCN VCN 0 1p
+* reference pin and the bias block, which drives VCN into both track-and-holds
+IIREF 0 IREF 20u
+RIREF IREF 0 100Meg
+CIREF IREF 0 1p
+XBIAS IREF VBN VGL VCL VCN VDD 0 bias
+Cw_vcn VCN 0 5f
 
 XDUT IN OUT TRACK VCN VDD 0 th
+
+* second track-and-hold on the same VCN, its input stepping the other way
+IOTHER 0 PINO PWL(0 {iin} 1000n {iin} 1001n {iprev})
+ROTHER PINO 0 100Meg
+COTHER PINO 0 1p
+VOTHER OUTO 0 {vout}
+XOTHER PINO OUTO TRACK VCN VDD 0 th
 
 .control
 set num_threads=1
@@ -35,14 +45,16 @@ let worst_settle = 0
 let pin_min = 10
 let pin_max = 0
 let idd_max = 0
+let worst_kick = 0
+let worst_shift = 0
 
-* sweep the input current and the node voltage
+* sweep the input current and the node voltage, up to the 1.6 V that a 10 uA node reaches at fast
 foreach ii 10u 20u 30u
-  foreach vo 0.8 1.0 1.2
+  foreach vo 0.8 1.0 1.2 1.6
     alterparam iin=$ii
     alterparam vout=$vo
     reset
-    save i(VIMEAS) i(VOUT) i(VDD) v(PIN) v(VCN)
+    save i(VIMEAS) i(VOUT) i(VDD) v(PIN) v(VCN) v(xdut.d)
     tran 0.5n 5940n
     * second conversion, the first after the input step
     * The held current is read from 100 ns after TRACK falls, when the comparator has sampled it,
@@ -60,13 +72,19 @@ foreach ii 10u 20u 30u
     meas tran pin_hi max v(PIN) from=1980n to=5940n
     meas tran idd avg i(VDD) from=3960n to=5940n
     meas tran vcn_val find v(VCN) at=4139n
+    meas tran vcn_hold find v(VCN) at=4240n
+    meas tran vcn_end find v(VCN) at=5939n
+    meas tran d_track find v(xdut.d) at=4139n
+    meas tran d_hold find v(xdut.d) at=5939n
     let err2 = (-iout_end2 - iin2)*1e9
     let err3 = (-iout_end3 - iin3)*1e9
     let droop2 = (-iout_end2 + iout_start2)*1e9
     let droop3 = (-iout_end3 + iout_start3)*1e9
     let settle = (-iout_end2 + iout_end3)*1e9
     let idd_ua = -idd*1e6
-    echo "case iin=$ii vout=$vo: error2 $&err2 error3 $&err3 droop2 $&droop2 droop3 $&droop3 settle $&settle nA, pin track $&pin_track hold $&pin_hold min $&pin_lo max $&pin_hi V, vcn $&vcn_val V, idd $&idd_ua uA"
+    let vcn_kick = (vcn_hold - vcn_end)*1e3
+    let d_shift = d_hold - d_track
+    echo "case iin=$ii vout=$vo: error2 $&err2 error3 $&err3 droop2 $&droop2 droop3 $&droop3 settle $&settle nA, pin track $&pin_track hold $&pin_hold min $&pin_lo max $&pin_hi V, vcn $&vcn_val V, vcn at sampling less its end $&vcn_kick mV, D from track to hold $&d_shift V, idd $&idd_ua uA"
     if abs(err2) > abs(worst_error)
       let worst_error = err2
     end
@@ -88,6 +106,12 @@ foreach ii 10u 20u 30u
     if pin_hi > pin_max
       let pin_max = pin_hi
     end
+    if abs(vcn_kick) > abs(worst_kick)
+      let worst_kick = vcn_kick
+    end
+    if abs(d_shift) > abs(worst_shift)
+      let worst_shift = d_shift
+    end
     if idd_ua > idd_max
       let idd_max = idd_ua
     end
@@ -102,5 +126,7 @@ echo "settling_na = $&worst_settle"
 echo "pin_min_v = $&pin_min"
 echo "pin_max_v = $&pin_max"
 echo "idd_ua = $&idd_max"
+echo "vcn_kick_mv = $&worst_kick"
+echo "d_shift_v = $&worst_shift"
 .endc
 .end

@@ -44,8 +44,8 @@ XMP1 VGL PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps
 * four to one, about 20 uA into the VGL stack, which keeps VGL stiff against the steering edges
 XMP2 VCL PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two to one, about 12 uA into the VCL diode
-XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=6.6 L=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
-* about 10 uA into the VCN diode, for about 25 kOhm at VCN
+XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=13.2 L=2 ad=3.828 as=3.828 pd=27.02 ps=27.02
+* about 20 uA into the VCN diode, for about 12 kOhm at VCN
 
 * ladder gate reference
 XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -66,10 +66,11 @@ XCCL4 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * about 7 pF in all: twelve drivers switching at once in RESET draw about 0.25 pC, so VCL moves by about 35 mV
 
 * track-and-hold cascode gate
-XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1.1 L=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
-* W/L sets 1.10 V at 10 uA, where the track-and-hold errors are smallest at every corner
-XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* about 1.8 pF takes the charge that the track-and-hold cascodes kick into VCN at each mode change
+XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=5.18 ps=5.18
+* W/L sets 1.10 V at 20 uA, where the track-and-hold errors are smallest at every corner
+XCCN1 VCN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCN2 VCN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* about 3.6 pF takes the charge that the track-and-hold cascodes kick into VCN at each mode change
 
 * wire estimates
 Cw_D0 D0 VSS 10f
