@@ -1,6 +1,7 @@
 # Inscad build and test
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CELL_LIB  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS   = $(wildcard signoff/*.toml)
@@ -9,7 +10,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
             dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
 
-.PHONY: all logic cells unit signoff test clean
+.PHONY: all logic cells layout picture unit signoff test clean
 
 all: logic cells
 	signoff sim signoff/inscad.toml convert --corner tt
@@ -32,6 +33,19 @@ build/synth/inscad_sar_cells.v: rtl/inscad_sar.sv synth/sar_cells.ys build/synth
 
 build/synth/inscad_sar_cells.sp: build/synth/inscad_sar_cells.v tools/cells_to_spice.py
 	python3 tools/cells_to_spice.py $< $(CELL_SPICE) $@ --name inscad_sar_cells --ports "$(SAR_PORTS)"
+
+layout: build/layout/dac.gds
+
+build/layout/dac.gds: layout/dac.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/dac.log 2>&1 \
+	  || { tail -5 build/layout/dac.log; exit 1; }
+	@grep '^dac:' build/layout/dac.log
+	@test -s $@
+
+picture: build/layout/dac.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< doc/dac_layout.png
 
 build/logic/sar_tb.vvp: rtl/inscad_sar.sv tests/logic/sar_tb.sv
 	@mkdir -p $(@D)

@@ -37,24 +37,4 @@ XSN7 TN7 ACCN VDD EN_N7 VCL VDD VSS steer wcas=0.5 lcas=2
 * cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
 XMTN VDD VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * termination cascode to the dump, same size as the leg 7 cascodes
-
-* wire estimates
-Cw_AP AP VSS 10f
-Cw_TP1 TP1 VSS 5f
-Cw_TP2 TP2 VSS 5f
-Cw_TP3 TP3 VSS 5f
-Cw_TP4 TP4 VSS 5f
-Cw_TP5 TP5 VSS 5f
-Cw_TP6 TP6 VSS 5f
-Cw_TP7 TP7 VSS 5f
-Cw_TPT TPT VSS 5f
-Cw_AN AN VSS 10f
-Cw_TN1 TN1 VSS 5f
-Cw_TN2 TN2 VSS 5f
-Cw_TN3 TN3 VSS 5f
-Cw_TN4 TN4 VSS 5f
-Cw_TN5 TN5 VSS 5f
-Cw_TN6 TN6 VSS 5f
-Cw_TN7 TN7 VSS 5f
-Cw_TNT TNT VSS 5f
 .ends

@@ -10,53 +10,45 @@
 * at tt and 12.8 nA at ss -40 C, against 12 nA. W=13 L=8 units (gm/I = 8.7/V) would give about 17 nA.
 
 * section 1
-XML1 T1 VG A VSS sky130_fd_pr__nfet_01v8 W=7.33 L=13 ad=2.1257 as=2.1257 pd=15.2400 ps=15.2400
-* leg 1 (2R), width trimmed for an even split at tt
+XML1 T1 VG A VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 1 (2R), one unit
 XMS1A N2 VG A VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS1B N2 VG A VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units in parallel make the series element (R)
 * section 2
-XML2 T2 VG N2 VSS sky130_fd_pr__nfet_01v8 W=7.18 L=13 ad=2.0822 as=2.0822 pd=14.9400 ps=14.9400
-* leg 2 (2R), width trimmed for an even split at tt
+XML2 T2 VG N2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 2 (2R), one unit
 XMS2A N3 VG N2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS2B N3 VG N2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units in parallel make the series element (R)
 * section 3
-XML3 T3 VG N3 VSS sky130_fd_pr__nfet_01v8 W=7.175 L=13 ad=2.0807 as=2.0807 pd=14.9300 ps=14.9300
-* leg 3 (2R), width trimmed for an even split at tt
+XML3 T3 VG N3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 3 (2R), one unit
 XMS3A N4 VG N3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS3B N4 VG N3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units in parallel make the series element (R)
 * section 4
-XML4 T4 VG N4 VSS sky130_fd_pr__nfet_01v8 W=7.34 L=13 ad=2.1286 as=2.1286 pd=15.2600 ps=15.2600
-* leg 4 (2R), width trimmed for an even split at tt
+XML4 T4 VG N4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 4 (2R), one unit
 XMS4A N5 VG N4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS4B N5 VG N4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units in parallel make the series element (R)
 * section 5
-XML5 T5 VG N5 VSS sky130_fd_pr__nfet_01v8 W=7.575 L=13 ad=2.1967 as=2.1967 pd=15.7300 ps=15.7300
-* leg 5 (2R), width trimmed for an even split at tt
+XML5 T5 VG N5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 5 (2R), one unit
 XMS5A N6 VG N5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS5B N6 VG N5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units in parallel make the series element (R)
 * section 6
-XML6 T6 VG N6 VSS sky130_fd_pr__nfet_01v8 W=7.705 L=13 ad=2.2344 as=2.2344 pd=15.9900 ps=15.9900
-* leg 6 (2R), width trimmed for an even split at tt
+XML6 T6 VG N6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 6 (2R), one unit
 XMS6A N7 VG N6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS6B N7 VG N6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units in parallel make the series element (R)
 * section 7
-XML7 T7 VG N7 VSS sky130_fd_pr__nfet_01v8 W=7.505 L=13 ad=2.1764 as=2.1764 pd=15.5900 ps=15.5900
-* leg 7 (2R), width trimmed for an even split at tt
+XML7 T7 VG N7 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg 7 (2R), one unit
 * termination
-XMT TT VG N7 VSS sky130_fd_pr__nfet_01v8 W=7.5 L=13 ad=2.1750 as=2.1750 pd=15.5800 ps=15.5800
-* termination (2R), carries the same current as leg 7
-
-* wire estimates, ladder nodes
-Cw_N2 N2 VSS 5f
-Cw_N3 N3 VSS 5f
-Cw_N4 N4 VSS 5f
-Cw_N5 N5 VSS 5f
-Cw_N6 N6 VSS 5f
-Cw_N7 N7 VSS 5f
+XMT TT VG N7 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* termination (2R), one unit, carries the same current as leg 7
 .ends

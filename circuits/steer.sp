@@ -24,9 +24,4 @@ XMCA ACC GA T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as=
 * width scales with the leg current (8 um at 10 uA), so every leg terminal sits at the same voltage
 XMCD DUMP GD T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
 * same size as the node cascode, so the terminal does not move when the leg is steered
-
-* wire estimates
-Cw_ENB ENB VSS 2f
-Cw_GA GA VSS 3f
-Cw_GD GD VSS 3f
 .ends
