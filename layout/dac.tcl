@@ -387,7 +387,8 @@ foreach side {P N} {
 set block_right [expr {max($sx, $row_end) + 2.0}]
 
 # Steering channel
-set global_nets {VDD VCL ACCP ACCN}
+# VDD and VCL run between the accumulator tracks to keep the two nodes from coupling over the full row
+set global_nets {ACCP VDD VCL ACCN}
 set local_nets {GA GD ENB EN}
 set steer_top 0
 foreach net [array names pins] {
