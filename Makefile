@@ -56,7 +56,7 @@ unit: build/logic/sar_tb.vvp
 	vvp -n build/logic/sar_tb.vvp | tee build/logic/sar_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/sar_tb.log
 
-signoff: logic cells
+signoff: logic cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
