@@ -1,0 +1,233 @@
+* DAC leg currents at DC
+.include ../circuits/bias.sp
+.include ../circuits/ladder.sp
+.include ../circuits/steer.sp
+.include ../circuits/dac.sp
+
+* accumulator level held by the comparator
+.param vacc=0.9
+
+.option reltol=1e-6 abstol=1e-15
+
+* supply
+VDD VDD 0 {vdd}
+
+* reference pin, fed like the chip pin
+IREF 0 IREF 20u
+RREF IREF 0 100Meg
+CREF IREF 0 1p
+
+* accumulator nodes
+VACCP ACCP 0 {vacc}
+VACCN ACCN 0 {vacc}
+
+* steering enables, every leg to the dump
+
+VEN_P1 EDRV_P1 0 0
+RSRC_P1 EDRV_P1 EN_P1 100
+VEN_P2 EDRV_P2 0 0
+RSRC_P2 EDRV_P2 EN_P2 100
+VEN_P3 EDRV_P3 0 0
+RSRC_P3 EDRV_P3 EN_P3 100
+VEN_P4 EDRV_P4 0 0
+RSRC_P4 EDRV_P4 EN_P4 100
+VEN_P5 EDRV_P5 0 0
+RSRC_P5 EDRV_P5 EN_P5 100
+VEN_P6 EDRV_P6 0 0
+RSRC_P6 EDRV_P6 EN_P6 100
+VEN_P7 EDRV_P7 0 0
+RSRC_P7 EDRV_P7 EN_P7 100
+VEN_N1 EDRV_N1 0 0
+RSRC_N1 EDRV_N1 EN_N1 100
+VEN_N2 EDRV_N2 0 0
+RSRC_N2 EDRV_N2 EN_N2 100
+VEN_N3 EDRV_N3 0 0
+RSRC_N3 EDRV_N3 EN_N3 100
+VEN_N4 EDRV_N4 0 0
+RSRC_N4 EDRV_N4 EN_N4 100
+VEN_N5 EDRV_N5 0 0
+RSRC_N5 EDRV_N5 EN_N5 100
+VEN_N6 EDRV_N6 0 0
+RSRC_N6 EDRV_N6 EN_N6 100
+VEN_N7 EDRV_N7 0 0
+RSRC_N7 EDRV_N7 EN_N7 100
+
+* blocks
+X1 IREF VBN VGL VCL VCN VDD 0 bias
+X2 VBN VGL VCL ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
++ EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD 0 dac
+* VCN load, the track-and-hold cascode gates
+CVCN VCN 0 50f
+
+.control
+set num_threads=1
+
+* measure node leakage with every leg dumped
+op
+let high = v(VDD)
+set high = $&high
+let base_p = -i(VACCP)
+let base_n = -i(VACCN)
+set base_p = $&base_p
+set base_n = $&base_n
+let va = v(x2.AP)
+echo "a_p_v = $&va"
+let va = v(x2.AN)
+echo "a_n_v = $&va"
+let vv = v(VGL)
+echo "vgl_v = $&vv"
+let vv = v(VCL)
+echo "vcl_v = $&vv"
+let vv = v(VBN)
+echo "vbn_v = $&vv"
+let m = v(x2.AP) - @m.x2.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+echo "sink_p_margin_v = $&m"
+let m = v(x1.D0) - v(x2.AP)
+echo "replica_a_offset_mv = $&m"
+
+* steer leg 1 of both ladders to their nodes
+alter VEN_P1 dc = $high
+alter VEN_N1 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p1 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n1 = $&current
+let vt = v(x2.TP1)
+echo "t1_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP1) - @m.x2.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas1_p_margin_v = $&mc"
+alter VEN_P1 dc = 0
+alter VEN_N1 dc = 0
+
+* steer leg 2 of both ladders to their nodes
+alter VEN_P2 dc = $high
+alter VEN_N2 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p2 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n2 = $&current
+let vt = v(x2.TP2)
+echo "t2_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP2) - @m.x2.xsp2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas2_p_margin_v = $&mc"
+alter VEN_P2 dc = 0
+alter VEN_N2 dc = 0
+
+* steer leg 3 of both ladders to their nodes
+alter VEN_P3 dc = $high
+alter VEN_N3 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p3 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n3 = $&current
+let vt = v(x2.TP3)
+echo "t3_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP3) - @m.x2.xsp3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas3_p_margin_v = $&mc"
+alter VEN_P3 dc = 0
+alter VEN_N3 dc = 0
+
+* steer leg 4 of both ladders to their nodes
+alter VEN_P4 dc = $high
+alter VEN_N4 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p4 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n4 = $&current
+let vt = v(x2.TP4)
+echo "t4_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP4) - @m.x2.xsp4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas4_p_margin_v = $&mc"
+alter VEN_P4 dc = 0
+alter VEN_N4 dc = 0
+
+* steer leg 5 of both ladders to their nodes
+alter VEN_P5 dc = $high
+alter VEN_N5 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p5 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n5 = $&current
+let vt = v(x2.TP5)
+echo "t5_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP5) - @m.x2.xsp5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas5_p_margin_v = $&mc"
+alter VEN_P5 dc = 0
+alter VEN_N5 dc = 0
+
+* steer leg 6 of both ladders to their nodes
+alter VEN_P6 dc = $high
+alter VEN_N6 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p6 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n6 = $&current
+let vt = v(x2.TP6)
+echo "t6_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP6) - @m.x2.xsp6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas6_p_margin_v = $&mc"
+alter VEN_P6 dc = 0
+alter VEN_N6 dc = 0
+
+* steer leg 7 of both ladders to their nodes
+alter VEN_P7 dc = $high
+alter VEN_N7 dc = $high
+op
+let current = -i(VACCP) - $base_p
+set leg_p7 = $&current
+let current = -i(VACCN) - $base_n
+set leg_n7 = $&current
+let vt = v(x2.TP7)
+echo "t7_p_v = $&vt"
+let mc = v(ACCP) - v(x2.TP7) - @m.x2.xsp7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cas7_p_margin_v = $&mc"
+alter VEN_P7 dc = 0
+alter VEN_N7 dc = 0
+
+* collect the legs
+let leg = vector(7) + 1
+let leg_p = 0 * leg
+let leg_n = 0 * leg
+let leg_p[0] = $leg_p1
+let leg_n[0] = $leg_n1
+let leg_p[1] = $leg_p2
+let leg_n[1] = $leg_n2
+let leg_p[2] = $leg_p3
+let leg_n[2] = $leg_n3
+let leg_p[3] = $leg_p4
+let leg_n[3] = $leg_n4
+let leg_p[4] = $leg_p5
+let leg_n[4] = $leg_n5
+let leg_p[5] = $leg_p6
+let leg_n[5] = $leg_n6
+let leg_p[6] = $leg_p7
+let leg_n[6] = $leg_n7
+
+* report the legs in nA
+let na = leg_p * 1e9
+print na
+let na = leg_n * 1e9
+print na
+let fs = mean(leg_p) * 7e9
+echo "fs_p_na = $&fs"
+let fs = mean(leg_n) * 7e9
+echo "fs_n_na = $&fs"
+let msb = leg_p[0] * 1e9 - 10000
+echo "msb_err_p_na = $&msb"
+let msb = leg_n[0] * 1e9 - 10000
+echo "msb_err_n_na = $&msb"
+
+* write the legs for the linearity script and the model
+setscale leg_p leg
+setscale leg_n leg
+set wr_singlescale
+set wr_vecnames
+wrdata legs.txt leg_p leg_n
+.endc
+.end
