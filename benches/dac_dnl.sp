@@ -4,8 +4,8 @@
 .include ../circuits/steer.sp
 .include ../circuits/dac.sp
 
-* accumulator level held by the comparator
-.param vacc=0.9
+* accumulator level, one memory source-gate voltage below VDD as the comparator holds it (0.82 V at slow)
+.param vacc={vdd-0.88}
 
 .option reltol=1e-6 abstol=1e-15
 

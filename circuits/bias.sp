@@ -5,28 +5,30 @@
 XMD D0 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * same device as each reference sink in the dac, so that both copy IREF at the same drain voltage
 * replica ladder, its terminals tied together, keeps D0 exactly where node A of each ladder sits
-XMRL1 TR VGL D0 VSS sky130_fd_pr__nfet_01v8 W=7.33 L=13 ad=2.1257 as=2.1257 pd=15.2400 ps=15.2400
-XMRS1A R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRS1B R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL2 TR VGL R2 VSS sky130_fd_pr__nfet_01v8 W=7.18 L=13 ad=2.0822 as=2.0822 pd=14.9400 ps=14.9400
-XMRS2A R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRS2B R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL3 TR VGL R3 VSS sky130_fd_pr__nfet_01v8 W=7.175 L=13 ad=2.0807 as=2.0807 pd=14.9300 ps=14.9300
-XMRS3A R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRS3B R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL4 TR VGL R4 VSS sky130_fd_pr__nfet_01v8 W=7.34 L=13 ad=2.1286 as=2.1286 pd=15.2600 ps=15.2600
-XMRS4A R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRS4B R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL5 TR VGL R5 VSS sky130_fd_pr__nfet_01v8 W=7.575 L=13 ad=2.1967 as=2.1967 pd=15.7300 ps=15.7300
-XMRS5A R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRS5B R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL6 TR VGL R6 VSS sky130_fd_pr__nfet_01v8 W=7.705 L=13 ad=2.2344 as=2.2344 pd=15.9900 ps=15.9900
-XMRS6A R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRS6B R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRL7 TR VGL R7 VSS sky130_fd_pr__nfet_01v8 W=7.505 L=13 ad=2.1764 as=2.1764 pd=15.5900 ps=15.5900
-XMRT TR VGL R7 VSS sky130_fd_pr__nfet_01v8 W=7.5 L=13 ad=2.1750 as=2.1750 pd=15.5800 ps=15.5800
+XMRL1A TR VGL RM1 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL1B RM1 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS1 R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL2A TR VGL RM2 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL2B RM2 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS2 R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL3A TR VGL RM3 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL3B RM3 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS3 R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL4A TR VGL RM4 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL4B RM4 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS4 R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL5A TR VGL RM5 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL5B RM5 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS5 R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL6A TR VGL RM6 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL6B RM6 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS6 R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL7A TR VGL RM7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same units and connection as the dac ladders
-XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128
 * replica of a steering cascode at twice the leg 1 current, so TR sits at the leg terminal voltage
 
 * diode connection from the pin to the mirror gate
@@ -48,8 +50,8 @@ XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=6.6 L=2 ad=1.914 as=1.914 pd=13.78
 * about 10 uA into the VCN diode, for about 25 kOhm at VCN
 
 * ladder gate reference
-XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * four ladder units wide at twice the ladder current, so the top two replicate the ladder above node A
 XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -57,7 +59,7 @@ XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 p
 * three units below set node A at about 0.4 of the pinch-off voltage
 
 * steering gate level
-XMCL VCL VCL VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMCL VCL VCL VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * biased near its zero temperature coefficient point, so VCL moves little over corners
 XCCL1 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCL2 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -80,6 +82,14 @@ Cw_R4 R4 VSS 5f
 Cw_R5 R5 VSS 5f
 Cw_R6 R6 VSS 5f
 Cw_R7 R7 VSS 5f
+Cw_RM1 RM1 VSS 2f
+Cw_RM2 RM2 VSS 2f
+Cw_RM3 RM3 VSS 2f
+Cw_RM4 RM4 VSS 2f
+Cw_RM5 RM5 VSS 2f
+Cw_RM6 RM6 VSS 2f
+Cw_RM7 RM7 VSS 2f
+Cw_RMT RMT VSS 2f
 Cw_PD PD VSS 10f
 Cw_G1 G1 VSS 2f
 Cw_G2 G2 VSS 2f

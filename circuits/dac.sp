@@ -9,15 +9,15 @@ XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=
 * has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
 * L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
 XLP AP VGL TP1 TP2 TP3 TP4 TP5 TP6 TP7 TPT VSS ladder
-XSP1 TP1 ACCP VDD EN_P1 VCL VDD VSS steer wcas=8 lcas=0.5
-XSP2 TP2 ACCP VDD EN_P2 VCL VDD VSS steer wcas=4 lcas=0.5
-XSP3 TP3 ACCP VDD EN_P3 VCL VDD VSS steer wcas=2 lcas=0.5
-XSP4 TP4 ACCP VDD EN_P4 VCL VDD VSS steer wcas=1 lcas=0.5
-XSP5 TP5 ACCP VDD EN_P5 VCL VDD VSS steer wcas=0.5 lcas=0.5
-XSP6 TP6 ACCP VDD EN_P6 VCL VDD VSS steer wcas=0.5 lcas=1
-XSP7 TP7 ACCP VDD EN_P7 VCL VDD VSS steer wcas=0.5 lcas=2
+XSP1 TP1 ACCP VDD EN_P1 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=64
+XSP2 TP2 ACCP VDD EN_P2 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=32
+XSP3 TP3 ACCP VDD EN_P3 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=16
+XSP4 TP4 ACCP VDD EN_P4 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=8
+XSP5 TP5 ACCP VDD EN_P5 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=4
+XSP6 TP6 ACCP VDD EN_P6 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=2
+XSP7 TP7 ACCP VDD EN_P7 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=1
 * cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
-XMTP VDD VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTP VDD VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * termination cascode to the dump, same size as the leg 7 cascodes
 
 * N side
@@ -27,15 +27,15 @@ XMSN AN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=
 * has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
 * L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
 XLN AN VGL TN1 TN2 TN3 TN4 TN5 TN6 TN7 TNT VSS ladder
-XSN1 TN1 ACCN VDD EN_N1 VCL VDD VSS steer wcas=8 lcas=0.5
-XSN2 TN2 ACCN VDD EN_N2 VCL VDD VSS steer wcas=4 lcas=0.5
-XSN3 TN3 ACCN VDD EN_N3 VCL VDD VSS steer wcas=2 lcas=0.5
-XSN4 TN4 ACCN VDD EN_N4 VCL VDD VSS steer wcas=1 lcas=0.5
-XSN5 TN5 ACCN VDD EN_N5 VCL VDD VSS steer wcas=0.5 lcas=0.5
-XSN6 TN6 ACCN VDD EN_N6 VCL VDD VSS steer wcas=0.5 lcas=1
-XSN7 TN7 ACCN VDD EN_N7 VCL VDD VSS steer wcas=0.5 lcas=2
+XSN1 TN1 ACCN VDD EN_N1 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=64
+XSN2 TN2 ACCN VDD EN_N2 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=32
+XSN3 TN3 ACCN VDD EN_N3 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=16
+XSN4 TN4 ACCN VDD EN_N4 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=8
+XSN5 TN5 ACCN VDD EN_N5 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=4
+XSN6 TN6 ACCN VDD EN_N6 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=2
+XSN7 TN7 ACCN VDD EN_N7 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=1
 * cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
-XMTN VDD VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTN VDD VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * termination cascode to the dump, same size as the leg 7 cascodes
 
 * wire estimates

@@ -1,5 +1,5 @@
 * Two-way current steering switch
-.subckt steer T ACC DUMP EN VCL VDD VSS wcas=8 lcas=0.5
+.subckt steer T ACC DUMP EN VCL VDD VSS wcas=0.5 lcas=4 mcas=64
 
 * input inverter
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,9 +20,9 @@ XMDN GD EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 
 * same as XMAN
 
 * switched cascodes
-XMCA ACC GA T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+XMCA ACC GA T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} m={mcas}
 * width scales with the leg current (8 um at 10 uA), so every leg terminal sits at the same voltage
-XMCD DUMP GD T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+XMCD DUMP GD T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} m={mcas}
 * same size as the node cascode, so the terminal does not move when the leg is steered
 
 * wire estimates
