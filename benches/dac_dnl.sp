@@ -210,10 +210,34 @@ let leg_p[6] = $leg_p7
 let leg_n[6] = $leg_n7
 
 * report the legs in nA
-let na = leg_p * 1e9
-print na
-let na = leg_n * 1e9
-print na
+let na = leg_p[0] * 1e9
+echo "leg1_p_na = $&na"
+let na = leg_n[0] * 1e9
+echo "leg1_n_na = $&na"
+let na = leg_p[1] * 1e9
+echo "leg2_p_na = $&na"
+let na = leg_n[1] * 1e9
+echo "leg2_n_na = $&na"
+let na = leg_p[2] * 1e9
+echo "leg3_p_na = $&na"
+let na = leg_n[2] * 1e9
+echo "leg3_n_na = $&na"
+let na = leg_p[3] * 1e9
+echo "leg4_p_na = $&na"
+let na = leg_n[3] * 1e9
+echo "leg4_n_na = $&na"
+let na = leg_p[4] * 1e9
+echo "leg5_p_na = $&na"
+let na = leg_n[4] * 1e9
+echo "leg5_n_na = $&na"
+let na = leg_p[5] * 1e9
+echo "leg6_p_na = $&na"
+let na = leg_n[5] * 1e9
+echo "leg6_n_na = $&na"
+let na = leg_p[6] * 1e9
+echo "leg7_p_na = $&na"
+let na = leg_n[6] * 1e9
+echo "leg7_n_na = $&na"
 let fs = mean(leg_p) * 7e9
 echo "fs_p_na = $&fs"
 let fs = mean(leg_n) * 7e9

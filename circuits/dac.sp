@@ -16,9 +16,9 @@ XSP4 TP4 ACCP VDD EN_P4 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=8
 XSP5 TP5 ACCP VDD EN_P5 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=4
 XSP6 TP6 ACCP VDD EN_P6 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=2
 XSP7 TP7 ACCP VDD EN_P7 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=1
-* cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
+* one cascode finger for each 156 nA of leg current
 XMTP VDD VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* termination cascode to the dump, same size as the leg 7 cascodes
+* termination cascode to the dump, one finger like the leg 7 cascodes
 
 * N side
 XMSN AN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -34,9 +34,9 @@ XSN4 TN4 ACCN VDD EN_N4 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=8
 XSN5 TN5 ACCN VDD EN_N5 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=4
 XSN6 TN6 ACCN VDD EN_N6 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=2
 XSN7 TN7 ACCN VDD EN_N7 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=1
-* cascodes scale with the leg current down to the minimum width; legs 6 and 7 lengthen L instead
+* one cascode finger for each 156 nA of leg current
 XMTN VDD VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* termination cascode to the dump, same size as the leg 7 cascodes
+* termination cascode to the dump, one finger like the leg 7 cascodes
 
 * wire estimates
 Cw_AP AP VSS 10f
