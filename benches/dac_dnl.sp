@@ -4,8 +4,9 @@
 .include ../circuits/steer.sp
 .include ../circuits/dac.sp
 
-* accumulator level, one memory source-gate voltage below VDD as the comparator holds it (0.82 V at slow)
-.param vacc={vdd-0.88}
+* accumulator level that the comparator holds, as the convert bench reads it at slow (0.856 V) and fast
+* (1.456 V), taken linearly on VDD in between
+.param vacc={0.856+3*(vdd-1.7)}
 
 .option reltol=1e-6 abstol=1e-15
 

@@ -28,7 +28,7 @@ XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 p
 XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same units and connection as the dac ladders
-XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128
+XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128
 * replica of a steering cascode at twice the leg 1 current (128 fingers), so TR sits at the leg terminal voltage
 
 * diode connection from the pin to the mirror gate
@@ -52,16 +52,15 @@ XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=6.6 L=2 ad=1.914 as=1.914 pd=13.78
 * ladder gate reference
 XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* in series one ladder unit's W/L at the full ladder current, so the top two replicate the ladder above node A
+* four ladder units wide at twice the ladder current, so the top two replicate the ladder above node A
 XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* three wide devices below set node A at 0.12 V (slow) to 0.16 V (fast)
+* three units below set node A at about 0.4 of the pinch-off voltage
 
 * steering gate level
 XMCL VCL VCL VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* VCL from 1.14 V (slow) to 1.20 V (fast) puts the leg terminals 0.42 to 0.55 V above node A, where the
-* deepest legs are just saturated and no cascode is closer than 0.18 V to its own saturation
+* biased near its zero temperature coefficient point, so VCL moves little over corners
 XCCL1 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCL2 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCL3 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -2,6 +2,11 @@
 .subckt dac VBN VGL VCL ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
 + EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD VSS
 
+* dump supply
+XMDS DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Holds the dump drains one source-gate voltage below VDD, near the level at which the comparator holds
+* ACCP and ACCN, so a leg terminal barely moves when its leg is steered.
+
 * P side
 XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Reference sink, a copy of the bias diode. At 20 uA and 0.2 V it is at the edge of saturation with
@@ -9,15 +14,15 @@ XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=
 * has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
 * L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
 XLP AP VGL TP1 TP2 TP3 TP4 TP5 TP6 TP7 TPT VSS ladder
-XSP1 TP1 ACCP VDD EN_P1 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=64
-XSP2 TP2 ACCP VDD EN_P2 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=32
-XSP3 TP3 ACCP VDD EN_P3 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=16
-XSP4 TP4 ACCP VDD EN_P4 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=8
-XSP5 TP5 ACCP VDD EN_P5 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=4
-XSP6 TP6 ACCP VDD EN_P6 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=2
-XSP7 TP7 ACCP VDD EN_P7 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=1
+XSP1 TP1 ACCP DUMP EN_P1 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=64
+XSP2 TP2 ACCP DUMP EN_P2 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=32
+XSP3 TP3 ACCP DUMP EN_P3 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=16
+XSP4 TP4 ACCP DUMP EN_P4 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=8
+XSP5 TP5 ACCP DUMP EN_P5 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=4
+XSP6 TP6 ACCP DUMP EN_P6 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=2
+XSP7 TP7 ACCP DUMP EN_P7 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=1
 * one cascode finger for each 156 nA of leg current
-XMTP VDD VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTP DUMP VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * termination cascode to the dump, one finger like the leg 7 cascodes
 
 * N side
@@ -27,18 +32,19 @@ XMSN AN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=
 * has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
 * L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
 XLN AN VGL TN1 TN2 TN3 TN4 TN5 TN6 TN7 TNT VSS ladder
-XSN1 TN1 ACCN VDD EN_N1 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=64
-XSN2 TN2 ACCN VDD EN_N2 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=32
-XSN3 TN3 ACCN VDD EN_N3 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=16
-XSN4 TN4 ACCN VDD EN_N4 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=8
-XSN5 TN5 ACCN VDD EN_N5 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=4
-XSN6 TN6 ACCN VDD EN_N6 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=2
-XSN7 TN7 ACCN VDD EN_N7 VCL VDD VSS steer wcas=0.5 lcas=4 mcas=1
+XSN1 TN1 ACCN DUMP EN_N1 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=64
+XSN2 TN2 ACCN DUMP EN_N2 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=32
+XSN3 TN3 ACCN DUMP EN_N3 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=16
+XSN4 TN4 ACCN DUMP EN_N4 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=8
+XSN5 TN5 ACCN DUMP EN_N5 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=4
+XSN6 TN6 ACCN DUMP EN_N6 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=2
+XSN7 TN7 ACCN DUMP EN_N7 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=1
 * one cascode finger for each 156 nA of leg current
-XMTN VDD VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTN DUMP VCL TNT TNT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * termination cascode to the dump, one finger like the leg 7 cascodes
 
 * wire estimates
+Cw_DUMP DUMP VSS 20f
 Cw_AP AP VSS 10f
 Cw_TP1 TP1 VSS 5f
 Cw_TP2 TP2 VSS 5f

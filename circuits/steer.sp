@@ -1,5 +1,5 @@
 * Two-way current steering switch
-.subckt steer T ACC DUMP EN VCL VDD VSS wcas=0.5 lcas=4 mcas=64
+.subckt steer T ACC DUMP EN VCL VDD VSS wcas=0.5 lcas=1 mcas=64
 
 * input inverter
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
