@@ -52,15 +52,16 @@ XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=6.6 L=2 ad=1.914 as=1.914 pd=13.78
 * ladder gate reference
 XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* four ladder units wide at twice the ladder current, so the top two replicate the ladder above node A
+* in series one ladder unit's W/L at the full ladder current, so the top two replicate the ladder above node A
 XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* three units below set node A at about 0.4 of the pinch-off voltage
+* three wide devices below set node A at 0.12 V (slow) to 0.17 V (fast)
 
 * steering gate level
 XMCL VCL VCL VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* biased near its zero temperature coefficient point, so VCL moves little over corners
+* VCL from 1.14 V (slow) to 1.18 V (fast) puts the leg terminals 0.45 to 0.60 V above node A, where the
+* deepest legs are just out of their linear region
 XCCL1 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCL2 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCL3 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -2,11 +2,11 @@
 .subckt ladder A VG T1 T2 T3 T4 T5 T6 T7 TT VSS
 * Every device is one W=4 L=13 unit (52 um^2, outside the bin 4 um <= L < 8 um where the kit's
 * mismatch doubles), each its own instance. A leg (2R) is two units in series, its upper unit XMLk at
-* the terminal, and the series element (R) is one unit. The steering cascodes hold the terminals 0.42
-* to 0.55 V above node A (slow to fast), where the deepest legs are just saturated. Each leg still takes
-* about 50.1 to 50.4 % of its node current, so legs 3 to 7 run 1 to 6 % low (dac_dnl). In weaker
-* inversion (W=8) leg 1 alone is 0.7 to 1.5 % high, and a lower terminal voltage leaves the deep legs in
-* their linear region, where a millivolt between two terminals moves a leg by about 20 nA.
+* the terminal, and the series element (R) is one unit. The steering cascodes hold the terminals 0.45 V
+* (slow) to 0.60 V (fast) above node A, where the deepest legs are just out of their linear region and
+* the leg currents give a DNL within 0.09 LSB at every corner (dac_dnl). Units in weaker inversion (W=8)
+* put 0.7 to 1.5 % too much into leg 1, and stronger ones (W=2 or 3) need a gate above what the bias
+* mirror reaches at tt and fast.
 * Matching by hand from 3.36 mV.um: sigma(Vt) = 0.47 mV a unit, 0.33 mV a leg.
 
 * section 1
