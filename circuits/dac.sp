@@ -9,10 +9,10 @@ XMDS DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=3
 
 * P side
 XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* Reference sink, a copy of the bias diode. At 20 uA and 0.2 V it is at the edge of saturation with
-* gm/I = 3.9/V at tt (5.9/V at ss -40 C). sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device, so the P/N ratio
-* has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
-* L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
+* Reference sink, a copy of the bias diode, whose replica ladder holds the diode drain at node A. Node A
+* sits at 0.12 V (slow) to 0.17 V (fast), 0.17 to 0.26 V below the sink's saturation voltage.
+* sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device. A wider device at the same L (L is 20 um at most in the
+* kit) raises gm/I faster than it gains area.
 XLP AP VGL TP1 TP2 TP3 TP4 TP5 TP6 TP7 TPT VSS ladder
 XSP1 TP1 ACCP DUMP EN_P1 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=64
 XSP2 TP2 ACCP DUMP EN_P2 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=32
@@ -27,10 +27,10 @@ XMTP DUMP VCL TPT TPT sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd
 
 * N side
 XMSN AN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* Reference sink, a copy of the bias diode. At 20 uA and 0.2 V it is at the edge of saturation with
-* gm/I = 3.9/V at tt (5.9/V at ss -40 C). sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device, so the P/N ratio
-* has sigma = sqrt(2) * 3.9 * 0.137 mV = 0.076 % at tt (0.114 % at ss -40 C). A wider device at the same
-* L (L is 20 um at most in the kit) raises gm/I faster than it gains area.
+* Reference sink, a copy of the bias diode, whose replica ladder holds the diode drain at node A. Node A
+* sits at 0.12 V (slow) to 0.17 V (fast), 0.17 to 0.26 V below the sink's saturation voltage.
+* sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device. A wider device at the same L (L is 20 um at most in the
+* kit) raises gm/I faster than it gains area.
 XLN AN VGL TN1 TN2 TN3 TN4 TN5 TN6 TN7 TNT VSS ladder
 XSN1 TN1 ACCN DUMP EN_N1 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=64
 XSN2 TN2 ACCN DUMP EN_N2 VCL VDD VSS steer wcas=0.5 lcas=1 mcas=32

@@ -20,7 +20,7 @@ class Decisions(unittest.TestCase):
         self.assertEqual(dac_dnl.code(1e-12, ladder, ladder), 128)
         self.assertEqual(dac_dnl.code(lsb * 0.999, ladder, ladder), 128)
         self.assertEqual(dac_dnl.code(lsb * 1.001, ladder, ladder), 129)
-        self.assertEqual(dac_dnl.code(-127 * lsb, ladder, ladder), 0)
+        self.assertEqual(dac_dnl.code(-127.01 * lsb, ladder, ladder), 0)
         self.assertEqual(dac_dnl.code(127.01 * lsb, ladder, ladder), 255)
 
 

@@ -38,3 +38,21 @@ The attempts on the way, from dac_dnl with the nodes at 0.9 V or near the compar
 The L=4 fingers divided better than any design with the dump at VDD, but their gates drew enough charge
 from VCL (90 mV of ripple) that no leg settled within 200 ns in dac_legs at the slow corner, and the
 convert bench read code 3 as code 1 there.
+
+Mismatch
+--------
+
+The mismatch row (dac_dnl_mismatch, 30 samples at each corner) is not met. Near the linear region a
+leg follows its own terminal, so the threshold spread of the cascode fingers (5.46 mV.um for the lvt
+device, 0.5 um^2 a finger) reaches the leg currents almost undiminished. Leg 1 has a sigma of 44 nA on
+the P ladder and 52 nA on the N ladder at tt, and legs 2 and 3 about 40 nA, against 12 nA. Raising the
+terminals takes the deep legs out of that region and shrinks the spread, at the cost of the division:
+
+| VCL diode, terminals above node A | DNL at DC slow / tt / fast (LSB) | Worst of 30 at tt (LSB) | Leg 1 sigma at tt (nA) |
+|---|---|---|---|
+| W=1.3 L=4, 0.45 to 0.60 V (as built) | 0.075 / 0.083 / 0.081 | 1.40 | 44 / 52 |
+| W=1.0 L=4, 0.54 to 0.68 V | 0.31 / 0.35 / 0.40 | 0.86 | 22 / 24 |
+| W=0.8 L=4, 0.62 to 0.77 V | 0.46 / 0.63 / 0.76 | 0.79 | 12 / 11 |
+
+With the as-built ladder the worst of 30 samples is 1.25 LSB at slow, 1.40 LSB at tt and 1.40 LSB at
+fast.
