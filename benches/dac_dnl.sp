@@ -8,6 +8,7 @@
 * (1.456 V), taken linearly on VDD in between
 .param vacc={0.856+3*(vdd-1.7)}
 
+* tight tolerances, because each leg is read as the difference of two node currents and leg 7 is 156 nA
 .option reltol=1e-6 abstol=1e-15
 
 * supply
@@ -23,7 +24,6 @@ VACCP ACCP 0 {vacc}
 VACCN ACCN 0 {vacc}
 
 * steering enables, every leg to the dump
-
 VEN_P1 EDRV_P1 0 0
 RSRC_P1 EDRV_P1 EN_P1 100
 VEN_P2 EDRV_P2 0 0
@@ -83,9 +83,11 @@ let vv = v(VBN)
 echo "vbn_v = $&vv"
 let m = v(x2.AP) - @m.x2.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sink_p_margin_v = $&m"
-let m = v(x1.D0) - v(x2.AP)
+let m = (v(x1.D0) - v(x2.AP)) * 1000
 echo "replica_a_offset_mv = $&m"
 
+* Steer one leg of each ladder to its node at a time. An op that fails leaves the last plot current,
+* so a leg whose enables are not high in it is spoiled, which voids the run.
 * steer leg 1 of both ladders to their nodes
 alter VEN_P1 dc = $high
 alter VEN_N1 dc = $high
@@ -94,6 +96,9 @@ let current = -i(VACCP) - $base_p
 set leg_p1 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n1 = $&current
+if v(EN_P1) * v(EN_N1) < 0.5 * $high * $high
+  set leg_p1 = no_operating_point
+end
 let vt = v(x2.TP1)
 echo "t1_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP1) - @m.x2.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -109,6 +114,9 @@ let current = -i(VACCP) - $base_p
 set leg_p2 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n2 = $&current
+if v(EN_P2) * v(EN_N2) < 0.5 * $high * $high
+  set leg_p2 = no_operating_point
+end
 let vt = v(x2.TP2)
 echo "t2_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP2) - @m.x2.xsp2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -124,6 +132,9 @@ let current = -i(VACCP) - $base_p
 set leg_p3 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n3 = $&current
+if v(EN_P3) * v(EN_N3) < 0.5 * $high * $high
+  set leg_p3 = no_operating_point
+end
 let vt = v(x2.TP3)
 echo "t3_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP3) - @m.x2.xsp3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -139,6 +150,9 @@ let current = -i(VACCP) - $base_p
 set leg_p4 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n4 = $&current
+if v(EN_P4) * v(EN_N4) < 0.5 * $high * $high
+  set leg_p4 = no_operating_point
+end
 let vt = v(x2.TP4)
 echo "t4_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP4) - @m.x2.xsp4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -154,6 +168,9 @@ let current = -i(VACCP) - $base_p
 set leg_p5 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n5 = $&current
+if v(EN_P5) * v(EN_N5) < 0.5 * $high * $high
+  set leg_p5 = no_operating_point
+end
 let vt = v(x2.TP5)
 echo "t5_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP5) - @m.x2.xsp5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -169,6 +186,9 @@ let current = -i(VACCP) - $base_p
 set leg_p6 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n6 = $&current
+if v(EN_P6) * v(EN_N6) < 0.5 * $high * $high
+  set leg_p6 = no_operating_point
+end
 let vt = v(x2.TP6)
 echo "t6_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP6) - @m.x2.xsp6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -184,6 +204,9 @@ let current = -i(VACCP) - $base_p
 set leg_p7 = $&current
 let current = -i(VACCN) - $base_n
 set leg_n7 = $&current
+if v(EN_P7) * v(EN_N7) < 0.5 * $high * $high
+  set leg_p7 = no_operating_point
+end
 let vt = v(x2.TP7)
 echo "t7_p_v = $&vt"
 let mc = v(ACCP) - v(x2.TP7) - @m.x2.xsp7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
