@@ -10,7 +10,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
             dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
 
-.PHONY: all logic cells layout picture unit signoff test clean
+.PHONY: all logic cells layout picture unit signoff test crossed clean
 
 all: logic cells
 	signoff sim signoff/inscad.toml convert --corner tt
@@ -63,6 +63,14 @@ signoff: logic cells layout
 	done
 
 test: unit signoff
+
+# Each block's shortest bench at the crossed corners, outside CI; the figures are kept in doc/crossed_corners.rst
+CROSSED_BENCHES = dac_dnl th_loop th_hold comparator_threshold comparator_loop memory_loop clkgen_dev
+crossed: logic cells layout
+	@for bench in $(CROSSED_BENCHES); do \
+	  echo "signoff sim corners/crossed.toml $$bench"; \
+	  signoff sim corners/crossed.toml $$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

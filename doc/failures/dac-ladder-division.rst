@@ -3,21 +3,56 @@ Ladder division with equal units
 
 With every ladder device a W=8 L=13 unit, each leg took about 51.3 % of its node current
 instead of 50 % at the typical corner, so leg 1 carried 10.26 uA and the last legs were 5 to
-10 % low. The error is the same at node A voltages from 0 to 0.3 V and grows with the leg
-terminal voltage (about 0.1 % of the node current for every 100 mV). The kit's models treat a
-saturated leg and a series device in its linear region differently enough that the R-2R
-equivalence does not hold. It shrinks in strong inversion (W/L of 0.2), which needs about
-0.15 V more headroom under the accumulator nodes than the window allows, and it does not
-depend on whether a unit is made of one device or several in parallel.
+10 % low. The kit's models treat a saturated leg and a series device in its linear region
+differently enough that the R-2R equivalence does not hold.
 
-A first trim made every leg and the termination 7.55 um wide while the series devices stayed at
-8 um. Leg 1 came within about +60 nA of IREF/2 at the typical corner, but the deeper sections,
-which run in weaker inversion, still divided unevenly (legs 4 to 6 were 20 to 40 nA low). At the
-typical corner these errors alone turned the centres of codes 65 and 190 into 64 and 191, with an
-ideal comparator, at every corner.
+A first fix trimmed the leg widths section by section (7.18 to 7.705 um against 8 um series units)
+and gave the bias block's replica ladder the same widths. The trim held at the typical corner only.
+The dac_dnl bench, which turns the 14 leg currents at DC into transition levels with an ideal
+comparator, read a DNL of 0.86 LSB at the slow corner, 0.03 LSB at tt and 0.96 LSB at the fast
+corner with the nodes at 0.9 V. Leg 1 was 80 nA low at slow and 72 nA high at fast.
 
-The legs are now trimmed section by section (7.33, 7.18, 7.175, 7.34, 7.575, 7.705 and 7.505 um,
-termination 7.5 um), and the bias block's replica ladder carries the same widths so that the
-reference sinks still copy IREF. With the nodes held at 0.9 V (dac_legs), leg 1 is 9 nA low at the
-typical corner and every deeper leg within 3 nA. The trim still cannot follow the corners: leg 1 is
-81 nA low at the slow corner and 63 nA high at the fast one, so the figure of 7.8 nA is not met.
+The trim is gone. Every device of both dac ladders and of the replica ladder is now one W=4 L=13
+unit. A leg is two units in series and the series element is one unit. The bias sets VCL so that the
+leg terminals sit 0.45 V (slow) to 0.60 V (fast) above node A, where the deepest legs are just out of
+their linear region. The division then depends on the leg terminals staying at one voltage, which
+needed two more changes (see the note on leg terminals apart near the linear region): cascodes built
+from one W=0.5 L=1 finger, and dump drains fed from a diode-connected pfet near the node level.
+
+| Corner | Node A (V) | Terminal (V) | Leg 1 error (nA) | DNL (LSB) | INL (LSB) |
+|---|---|---|---|---|---|
+| slow | 0.117 | 0.569 | −4.0 | 0.075 | 0.116 |
+| tt | 0.147 | 0.677 | +24.9 | 0.083 | 0.108 |
+| fast | 0.171 | 0.766 | +51.7 | 0.081 | 0.112 |
+
+The attempts on the way, from dac_dnl with the nodes at 0.9 V or near the comparator's level:
+
+| Unit, terminals above node A, cascodes, dump | DNL slow / tt / fast (LSB) |
+|---|---|
+| W=8 L=13, 0.19 to 0.25 V, width-scaled, VDD | 5.05 / 4.11 / 3.48 |
+| W=4 L=13, 0.53 to 0.64 V, width-scaled, VDD | 0.67 / 1.21 / 2.25 |
+| W=4 L=13, 0.53 to 0.66 V, W=0.5 L=4 fingers, VDD | 0.44 / 0.68 / 0.83 |
+| W=4 L=13, 0.42 to 0.55 V, W=0.5 L=4 fingers, VDD | 0.65 / 0.71 / 0.72 |
+| W=4 L=13, 0.45 to 0.60 V, W=0.5 L=1 fingers, pfet dump (as built) | 0.075 / 0.083 / 0.081 |
+
+The L=4 fingers divided better than any design with the dump at VDD, but their gates drew enough charge
+from VCL (90 mV of ripple) that no leg settled within 200 ns in dac_legs at the slow corner, and the
+convert bench read code 3 as code 1 there.
+
+Mismatch
+--------
+
+The mismatch row (dac_dnl_mismatch, 30 samples at each corner) is not met. Near the linear region a
+leg follows its own terminal, so the threshold spread of the cascode fingers (5.46 mV.um for the lvt
+device, 0.5 um^2 a finger) reaches the leg currents almost undiminished. Leg 1 has a sigma of 44 nA on
+the P ladder and 52 nA on the N ladder at tt, and legs 2 and 3 about 40 nA, against 12 nA. Raising the
+terminals takes the deep legs out of that region and shrinks the spread, at the cost of the division:
+
+| VCL diode, terminals above node A | DNL at DC slow / tt / fast (LSB) | Worst of 30 at tt (LSB) | Leg 1 sigma at tt (nA) |
+|---|---|---|---|
+| W=1.3 L=4, 0.45 to 0.60 V (as built) | 0.075 / 0.083 / 0.081 | 1.40 | 44 / 52 |
+| W=1.0 L=4, 0.54 to 0.68 V | 0.31 / 0.35 / 0.40 | 0.86 | 22 / 24 |
+| W=0.8 L=4, 0.62 to 0.77 V | 0.46 / 0.63 / 0.76 | 0.79 | 12 / 11 |
+
+With the as-built ladder the worst of 30 samples is 1.25 LSB at slow, 1.40 LSB at tt and 1.40 LSB at
+fast.
