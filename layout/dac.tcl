@@ -3,14 +3,20 @@
 # Ladder unit and leg construction
 # construction parallel: a leg is one unit, the series element two units in parallel
 # construction series: a leg is two units in series, the series element one unit
-set unit_w 8
+set unit_w 4
 set unit_l 13
-set construction parallel
+set construction series
 set dummies 1
 
-# Steering cascodes by leg (W L), and the termination cascode
-set cascode {1 {8 0.5} 2 {4 0.5} 3 {2 0.5} 4 {1 0.5} 5 {0.5 0.5} 6 {0.5 1} 7 {0.5 2}}
-set termination {0.5 2}
+# Steering cascode fingers (W L), the finger count of each leg, and of the termination cascode
+set cascode_w 0.5
+set cascode_l 1
+set cascode_fingers {1 64 2 32 3 16 4 8 5 4 6 2 7 1}
+set termination_fingers 1
+set fingers_per_row 16
+
+# Dump supply pfet (W L)
+set dump_supply {16 1}
 
 # Steering drivers (W L)
 set driver {
@@ -60,9 +66,9 @@ proc via2_at {x y} {
 # Terminals collected by net: each is {x y} on metal1
 array set pins {}
 
-proc pin {net x y} {
+proc pin {net x y {layer metal1}} {
     global pins
-    lappend pins($net) [list [snapv $x] [snapv $y]]
+    lappend pins($net) [list [snapv $x] [snapv $y] $layer]
 }
 
 # Draw one transistor from the kit generator with its lower left corner at x y.
@@ -137,8 +143,8 @@ proc route {net track} {
     global pins label_at
     set xs {}
     foreach point $pins($net) {
-        lassign $point x y
-        via1_at $x $y
+        lassign $point x y layer
+        if {$layer == "metal1"} {via1_at $x $y}
         riser $net $x $y $track
         via2_at $x $track
         lappend xs $x
@@ -218,6 +224,7 @@ foreach side {P N} {
     for {set k 1} {$k <= 7} {incr k} {lappend leg_nets T$side$k}
     lappend leg_nets T${side}T
 }
+lappend leg_nets DUMP
 
 set ring_y 0.0
 set sink_y 3.0
@@ -274,38 +281,129 @@ foreach side $order {
 }
 
 # Steering cell: cascode pocket, then the drivers in the substrate, then the pfets in their wells
-proc pocket {x y devices leg} {
-    # devices: list of {W L drain gate}, every source on the leg terminal
-    set height 0
-    foreach device $devices {
-        set height [expr {max($height, [lindex $device 0] + 0.88)}]
+
+# Draw one row of cascode fingers with its lower left corner at x y. Returns the centres of its
+# source and drain strips, the source strips first, and the centre of its gate contacts.
+proc finger_row {x y fingers} {
+    global devices cascode_w cascode_l
+    incr devices
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt M$devices w $cascode_w l $cascode_l nf $fingers m 1 guard 0 topc 1 botc 0
+    set pitch [expr {$cascode_l + 0.29}]
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {lappend strips [expr {$x + 0.145 + $k * $pitch}]}
+    return [list $strips [expr {$y + 0.13 + $cascode_w / 2.0}] [expr {$y + $cascode_w + 0.405}]]
+}
+
+# Join the strips of a finger row to the metal2 bars of the terminal (even strips) and the drain
+proc strap_row {strips y leg_bar drain_bar} {
+    set k 0
+    foreach sx $strips {
+        via1_at $sx $y
+        if {$k % 2 == 0} {set bar $leg_bar} else {set bar $drain_bar}
+        rect metal2 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $bar
+        incr k
     }
+}
+
+# Cascode pocket: pairs of finger rows, the dump cascode below the shared terminal bar and the node
+# cascode above it, in an isolated p-well whose body is the leg terminal.
+# node is {drain gate} of the node cascode, or empty; dump is {drain gate}.
+proc pocket {x y fingers leg node dump} {
+    global cascode_w cascode_l fingers_per_row
+    set height [expr {$cascode_w + 0.57}]
+    set pitch [expr {$cascode_l + 0.29}]
     set margin 1.5
-    set dx [expr {$x + $margin}]
-    set dy [expr {$y + $margin}]
-    set first 1
-    foreach device $devices {
-        lassign $device w l drain gate
-        set yoff [expr {($height - $w - 0.88) / 2.0}]
-        if {$first} {
-            lassign [mos nfet_01v8_lvt $dx [expr {$dy + $yoff}] $w $l $leg $gate $drain] width size mid
-            set dx [expr {$dx + $l + 0.58 + 1.1}]
-        } else {
-            tap p $leg [expr {$dx + 0.3}] $mid [expr {max(0.42, $w - 0.2)}]
-            rect metal1 [expr {$dx - 1.36}] [expr {$mid - 0.2}] [expr {$dx + 1.16}] [expr {$mid + 0.2}]
-            set dx [expr {$dx + 0.9}]
-            mos nfet_01v8_lvt $dx [expr {$dy + $yoff}] $w $l $drain $gate $leg
-            set dx [expr {$dx + $l + 0.58 + 1.1}]
+    set inner_x [expr {$x + $margin}]
+    set inner_y [expr {$y + $margin}]
+    set pairs [expr {($fingers + $fingers_per_row - 1) / $fingers_per_row}]
+    set per_row [expr {($fingers + $pairs - 1) / $pairs}]
+    lassign $dump dump_net dump_gate
+    lassign $node node_net node_gate
+
+    set tap_x [expr {$inner_x + 0.21}]
+    set leg_x [expr {$inner_x + 1.2}]
+    set row_x [expr {$inner_x + 2.0}]
+    set row_end [expr {$row_x + 0.145 + $per_row * $pitch}]
+    set node_gate_x [expr {$row_end + 0.9}]
+    set dump_gate_x [expr {$row_end + 1.7}]
+    set dump_x [expr {$row_x + 0.6}]
+    set node_x [expr {$row_end - 0.6}]
+
+    set base $inner_y
+    set left $fingers
+    set bars {}
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        set count [expr {min($per_row, $left)}]
+        set left [expr {$left - $count}]
+        set row_right [expr {$row_x + 0.145 + $count * $pitch + 0.13}]
+
+        # Dump cascode row and its bars
+        set dump_bar [expr {$base + 0.2}]
+        rect metal2 [expr {$row_x + 0.015}] $base $row_right [expr {$base + 0.4}]
+        set y1 [expr {$base + 0.55}]
+        lassign [finger_row $row_x $y1 $count] strips strip_y gate_y
+        set leg_bar [expr {$y1 + $height + 0.35}]
+        rect metal2 $tap_x [expr {$leg_bar - 0.2}] $row_right [expr {$leg_bar + 0.2}]
+        via1_at $tap_x $leg_bar
+        strap_row $strips $strip_y $leg_bar $dump_bar
+        rect metal1 [expr {$row_x + 0.31}] [expr {$gate_y - 0.115}] [expr {$dump_gate_x + 0.13}] [expr {$gate_y + 0.115}]
+        via1_at $dump_gate_x $gate_y
+        lappend bars dump $dump_bar leg $leg_bar dump_gate $gate_y
+        set top [expr {$leg_bar + 0.2}]
+
+        # Node cascode row above the terminal bar
+        if {$node != ""} {
+            set y2 [expr {$y1 + $height + 0.6}]
+            lassign [finger_row $row_x $y2 $count] strips strip_y gate_y
+            set node_bar [expr {$y2 + $height + 0.35}]
+            rect metal2 [expr {$row_x + 0.015}] [expr {$node_bar - 0.2}] $row_right [expr {$node_bar + 0.2}]
+            strap_row $strips $strip_y $leg_bar $node_bar
+            rect metal1 [expr {$row_x + 0.31}] [expr {$gate_y - 0.115}] [expr {$node_gate_x + 0.13}] [expr {$gate_y + 0.115}]
+            via1_at $node_gate_x $gate_y
+            lappend bars node $node_bar node_gate $gate_y
+            set top [expr {$node_bar + 0.2}]
         }
-        set first 0
+        set base [expr {$top + 0.35}]
     }
-    if {[llength $devices] == 1} {
-        tap p $leg [expr {$dx + 0.1}] $mid 0.42
-        rect metal1 [expr {$dx - 1.36}] [expr {$mid - 0.2}] [expr {$dx + 0.215}] [expr {$mid + 0.2}]
-        set dx [expr {$dx + 1.6}]
+
+    # Join the pairs: terminal and gates on metal2 columns, drains on metal3 columns
+    set first [dict create]
+    set last [dict create]
+    foreach {kind level} $bars {
+        if {![dict exists $first $kind]} {dict set first $kind $level}
+        dict set last $kind $level
     }
-    set right [expr {$dx + $margin - 1.1}]
-    set top [expr {$dy + $height + $margin}]
+    rect metal2 [expr {$leg_x - 0.15}] [expr {[dict get $first leg] - 0.2}] [expr {$leg_x + 0.15}] [expr {[dict get $last leg] + 0.2}]
+    rect metal2 [expr {$dump_gate_x - 0.13}] [dict get $first dump_gate] [expr {$dump_gate_x + 0.13}] [dict get $last dump_gate]
+    foreach {kind level} $bars {
+        if {$kind == "dump"} {via2_at $dump_x $level}
+    }
+    rect metal3 [expr {$dump_x - 0.15}] [dict get $first dump] [expr {$dump_x + 0.15}] [dict get $last dump]
+    if {$node != ""} {
+        rect metal2 [expr {$node_gate_x - 0.13}] [dict get $first node_gate] [expr {$node_gate_x + 0.13}] [dict get $last node_gate]
+        foreach {kind level} $bars {
+            if {$kind == "node"} {via2_at $node_x $level}
+        }
+        rect metal3 [expr {$node_x - 0.15}] [dict get $first node] [expr {$node_x + 0.15}] [dict get $last node]
+    }
+
+    # Exits: terminal and dump down, gates and node up
+    pin $leg $leg_x [dict get $first leg] metal2
+    pin $dump_net $dump_x [dict get $first dump] metal2
+    pin $dump_gate $dump_gate_x [dict get $last dump_gate] metal2
+    if {$node != ""} {
+        pin $node_net $node_x [dict get $last node] metal2
+        pin $node_gate $node_gate_x [dict get $last node_gate] metal2
+    }
+
+    # Body tap on the terminal, along the rows
+    set tap_bottom [dict get $first leg]
+    set tap_top [dict get $last leg]
+    tap p "" $tap_x [expr {($tap_bottom + $tap_top) / 2.0}] [expr {max(0.6, $tap_top - $tap_bottom + 0.4)}]
+
+    set right [expr {$dump_gate_x + 0.2 + $margin}]
+    set top [expr {$top + $margin}]
     box ${x}um ${y}um ${right}um ${top}um
     sky130::deep_nwell_draw
     # Tie the ring to VDD along its top side
@@ -316,11 +414,11 @@ proc pocket {x y devices leg} {
     return [list [expr {$right + 0.43}] [expr {$top + 0.43}]]
 }
 
-proc steer_cell {x y side k wcas lcas} {
+proc steer_cell {x y side k fingers} {
     global driver
     set leg T$side$k
     set en EN_$side$k
-    lassign [pocket $x $y [list [list $wcas $lcas ACC$side GA_$side$k] [list $wcas $lcas VDD GD_$side$k]] $leg] right
+    lassign [pocket $x $y $fingers $leg [list ACC$side GA_$side$k] [list DUMP GD_$side$k]] right
     # Keep the drivers and wells 4.5 um from the deep n-well
     set dx [expr {$right + 4.6}]
     set dy [expr {$y + 1.5}]
@@ -373,17 +471,26 @@ proc leg_x {net} {
 
 set sx $x0
 for {set k 1} {$k <= 7} {incr k} {
-    lassign [dict get $cascode $k] wcas lcas
     foreach side {P N} {
         set sx [expr {max($sx, [leg_x T$side$k] - 3.0)}]
-        set sx [steer_cell $sx $steer_y $side $k $wcas $lcas]
+        set sx [steer_cell $sx $steer_y $side $k [dict get $cascode_fingers $k]]
     }
 }
 foreach side {P N} {
     set sx [expr {max($sx, [leg_x T${side}T] - 3.0)}]
-    lassign [pocket $sx $steer_y [list [concat $termination VDD VCL]] T${side}T] right
+    lassign [pocket $sx $steer_y $termination_fingers T${side}T "" {DUMP VCL}] right
     set sx [expr {$right + 6.4}]
 }
+
+# Dump supply, diode-connected, in its own well on VDD
+set well_x $sx
+lassign $dump_supply w l
+lassign [mos pfet_01v8_lvt [expr {$sx + 0.5}] [expr {$steer_y + 1.5}] $w $l DUMP DUMP VDD] width height
+set sx [expr {$sx + 0.5 + $width + 0.5}]
+tap n VDD $sx [expr {$steer_y + 1.5 + $height / 2.0}] [expr {$height - 1.0}]
+set sx [expr {$sx + 0.5}]
+rect nwell $well_x [expr {$steer_y + 1.2}] $sx [expr {$steer_y + 1.8 + $height}]
+set sx [expr {$sx + 2.0}]
 set block_right [expr {max($sx, $row_end) + 2.0}]
 
 # Steering channel
