@@ -150,7 +150,9 @@ proc route {net track} {
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    rect metal3 [expr {[lindex $xs 0] - 0.165}] [expr {$track - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$track + 0.165}]
+    # Keep a short track over the metal3 minimum area
+    set end [expr {max([lindex $xs end], [lindex $xs 0] + 0.6)}]
+    rect metal3 [expr {[lindex $xs 0] - 0.165}] [expr {$track - 0.165}] [expr {$end + 0.165}] [expr {$track + 0.165}]
     set label_at($net) [list metal3 [lindex $xs 0] $track]
     unset pins($net)
 }
@@ -325,8 +327,9 @@ proc pocket {x y fingers leg node dump} {
     set leg_x [expr {$inner_x + 1.2}]
     set row_x [expr {$inner_x + 2.0}]
     set row_end [expr {$row_x + 0.145 + $per_row * $pitch}]
-    set node_gate_x [expr {$row_end + 0.9}]
-    set dump_gate_x [expr {$row_end + 1.7}]
+    set far_tap_x [expr {$row_end + 0.75}]
+    set node_gate_x [expr {$row_end + 1.5}]
+    set dump_gate_x [expr {$row_end + 2.3}]
     set dump_x [expr {$row_x + 0.6}]
     set node_x [expr {$row_end - 0.6}]
 
@@ -376,12 +379,16 @@ proc pocket {x y fingers leg node dump} {
     }
     rect metal2 [expr {$leg_x - 0.15}] [expr {[dict get $first leg] - 0.2}] [expr {$leg_x + 0.15}] [expr {[dict get $last leg] + 0.2}]
     rect metal2 [expr {$dump_gate_x - 0.13}] [dict get $first dump_gate] [expr {$dump_gate_x + 0.13}] [dict get $last dump_gate]
-    foreach {kind level} $bars {
-        if {$kind == "dump"} {via2_at $dump_x $level}
+    if {$pairs > 1} {
+        foreach {kind level} $bars {
+            if {$kind == "dump"} {via2_at $dump_x $level}
+        }
+        rect metal3 [expr {$dump_x - 0.15}] [dict get $first dump] [expr {$dump_x + 0.15}] [dict get $last dump]
     }
-    rect metal3 [expr {$dump_x - 0.15}] [dict get $first dump] [expr {$dump_x + 0.15}] [dict get $last dump]
     if {$node != ""} {
         rect metal2 [expr {$node_gate_x - 0.13}] [dict get $first node_gate] [expr {$node_gate_x + 0.13}] [dict get $last node_gate]
+    }
+    if {$node != "" && $pairs > 1} {
         foreach {kind level} $bars {
             if {$kind == "node"} {via2_at $node_x $level}
         }
@@ -401,6 +408,14 @@ proc pocket {x y fingers leg node dump} {
     set tap_bottom [dict get $first leg]
     set tap_top [dict get $last leg]
     tap p "" $tap_x [expr {($tap_bottom + $tap_top) / 2.0}] [expr {max(0.6, $tap_top - $tap_bottom + 0.4)}]
+    # Add a second tap beyond the rows, on local interconnect only because the gate bars cross it, so
+    # that no finger is more than 15 um from a tap
+    set tap_length [expr {max(0.6, $tap_top - $tap_bottom + 0.4)}]
+    set tap_middle [expr {($tap_bottom + $tap_top) / 2.0}]
+    set half [expr {$tap_length / 2.0}]
+    rect psd [expr {$far_tap_x - 0.205}] [expr {$tap_middle - $half - 0.12}] [expr {$far_tap_x + 0.205}] [expr {$tap_middle + $half + 0.12}]
+    rect locali [expr {$far_tap_x - 0.085}] [expr {$tap_middle - $half - 0.08}] [expr {$far_tap_x + 0.085}] [expr {$tap_middle + $half + 0.08}]
+    rect psc [expr {$far_tap_x - 0.085}] [expr {$tap_middle - $half}] [expr {$far_tap_x + 0.085}] [expr {$tap_middle + $half}]
 
     set right [expr {$dump_gate_x + 0.2 + $margin}]
     set top [expr {$top + $margin}]
