@@ -508,9 +508,13 @@ rect nwell $well_x [expr {$steer_y + 1.2}] $sx [expr {$steer_y + 1.8 + $height}]
 set sx [expr {$sx + 2.0}]
 set block_right [expr {max($sx, $row_end) + 2.0}]
 
+set ring_left 1.0
+set ring_right [expr {$block_right + 1.0}]
+
 # Steering channel
-# VDD and VCL run between the accumulator tracks to keep the two nodes from coupling over the full row
-set global_nets {ACCP VDD VCL ACCN}
+# Each accumulator track runs between two VSS shields, so that neither couples to a switching track
+# and both see the same neighbours
+set global_nets {SHIELD ACCP SHIELD ACCN SHIELD VDD VCL}
 set local_nets {GA GD ENB EN}
 set steer_top 0
 foreach net [array names pins] {
@@ -518,8 +522,17 @@ foreach net [array names pins] {
 }
 set track [expr {$steer_top + 1.5}]
 foreach net $global_nets {
-    route $net $track
-    set track_of($net) $track
+    if {$net == "SHIELD"} {
+        # Tie the shield to the guard ring at both ends
+        rect metal3 [expr {$ring_left - 0.165}] [expr {$track - 0.165}] [expr {$ring_right + 0.165}] [expr {$track + 0.165}]
+        foreach x [list $ring_left $ring_right] {
+            via1_at $x $track
+            via2_at $x $track
+        }
+    } else {
+        route $net $track
+        set track_of($net) $track
+    }
     set track [expr {$track + $track_pitch}]
 }
 foreach prefix $local_nets {
@@ -546,8 +559,6 @@ foreach net [concat VBN AP AN [lsearch -all -inline -not -regexp $node_nets {^A[
 }
 
 # Guard ring on VSS
-set ring_left 1.0
-set ring_right [expr {$block_right + 1.0}]
 tap p "" $ring_left [expr {($ring_y + $ring_top) / 2.0}] [expr {$ring_top - $ring_y}] 1
 tap p "" $ring_right [expr {($ring_y + $ring_top) / 2.0}] [expr {$ring_top - $ring_y}] 1
 tap p "" [expr {($ring_left + $ring_right) / 2.0}] $ring_y [expr {$ring_right - $ring_left}] 0
