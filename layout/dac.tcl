@@ -542,7 +542,7 @@ foreach prefix $local_nets {
 }
 set ring_top [expr {$track + 1.0}]
 
-# Leg channel, the terminals of the legs and of the steering cells
+# Leg channel, the terminals of the legs and of the steering cells, and the dump
 set track $leg_y0
 foreach net $leg_nets {
     route $net $track
