@@ -81,8 +81,6 @@ let vv = v(VCL)
 echo "vcl_v = $&vv"
 let vv = v(VBN)
 echo "vbn_v = $&vv"
-let m = v(x2.AP) - @m.x2.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-echo "sink_p_margin_v = $&m"
 let m = (v(x1.D0) - v(x2.AP)) * 1000
 echo "replica_a_offset_mv = $&m"
 
@@ -101,8 +99,6 @@ if v(EN_P1) * v(EN_N1) < 0.5 * $high * $high
 end
 let vt = v(x2.TP1)
 echo "t1_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP1) - @m.x2.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas1_p_margin_v = $&mc"
 alter VEN_P1 dc = 0
 alter VEN_N1 dc = 0
 
@@ -119,8 +115,6 @@ if v(EN_P2) * v(EN_N2) < 0.5 * $high * $high
 end
 let vt = v(x2.TP2)
 echo "t2_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP2) - @m.x2.xsp2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas2_p_margin_v = $&mc"
 alter VEN_P2 dc = 0
 alter VEN_N2 dc = 0
 
@@ -137,8 +131,6 @@ if v(EN_P3) * v(EN_N3) < 0.5 * $high * $high
 end
 let vt = v(x2.TP3)
 echo "t3_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP3) - @m.x2.xsp3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas3_p_margin_v = $&mc"
 alter VEN_P3 dc = 0
 alter VEN_N3 dc = 0
 
@@ -155,8 +147,6 @@ if v(EN_P4) * v(EN_N4) < 0.5 * $high * $high
 end
 let vt = v(x2.TP4)
 echo "t4_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP4) - @m.x2.xsp4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas4_p_margin_v = $&mc"
 alter VEN_P4 dc = 0
 alter VEN_N4 dc = 0
 
@@ -173,8 +163,6 @@ if v(EN_P5) * v(EN_N5) < 0.5 * $high * $high
 end
 let vt = v(x2.TP5)
 echo "t5_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP5) - @m.x2.xsp5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas5_p_margin_v = $&mc"
 alter VEN_P5 dc = 0
 alter VEN_N5 dc = 0
 
@@ -191,8 +179,6 @@ if v(EN_P6) * v(EN_N6) < 0.5 * $high * $high
 end
 let vt = v(x2.TP6)
 echo "t6_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP6) - @m.x2.xsp6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas6_p_margin_v = $&mc"
 alter VEN_P6 dc = 0
 alter VEN_N6 dc = 0
 
@@ -209,8 +195,6 @@ if v(EN_P7) * v(EN_N7) < 0.5 * $high * $high
 end
 let vt = v(x2.TP7)
 echo "t7_p_v = $&vt"
-let mc = v(ACCP) - v(x2.TP7) - @m.x2.xsp7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "cas7_p_margin_v = $&mc"
 alter VEN_P7 dc = 0
 alter VEN_N7 dc = 0
 
