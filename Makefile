@@ -10,7 +10,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
             dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
 
-.PHONY: all logic cells layout picture unit signoff test crossed clean
+.PHONY: all logic cells layout extract picture unit signoff test crossed clean
 
 all: logic cells
 	signoff sim signoff/inscad.toml convert --corner tt
@@ -44,6 +44,14 @@ build/layout/dac.gds: layout/dac.tcl
 	@grep '^dac:' build/layout/dac.log
 	@test -s $@
 
+# Extract the drawn dac with Magic, then write its parallel fingers as devices with m for simulation
+extract: build/extracted/dac_merged.spice
+
+build/extracted/dac_merged.spice: build/layout/dac.gds tools/merge_fingers.py circuits/dac.sp circuits/ladder.sp circuits/steer.sp
+	rm -f build/extracted/dac.spice
+	signoff extract signoff/dac.toml dac -D dac_netlist=
+	python3 tools/merge_fingers.py build/extracted/dac.spice $@
+
 picture: build/layout/dac.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< doc/dac_layout.png
 
@@ -56,7 +64,7 @@ unit: build/logic/sar_tb.vvp
 	vvp -n build/logic/sar_tb.vvp | tee build/logic/sar_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/sar_tb.log
 
-signoff: logic cells layout
+signoff: logic cells layout extract
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -66,7 +74,7 @@ test: unit signoff
 
 # Each block's shortest bench at the crossed corners, outside CI; the figures are kept in doc/crossed_corners.rst
 CROSSED_BENCHES = dac_dnl th_loop th_hold comparator_threshold comparator_loop memory_loop clkgen_dev
-crossed: logic cells layout
+crossed: logic cells layout extract
 	@for bench in $(CROSSED_BENCHES); do \
 	  echo "signoff sim corners/crossed.toml $$bench"; \
 	  signoff sim corners/crossed.toml $$bench || exit 1; \
