@@ -1,6 +1,10 @@
 * Comparator noise estimate
 .include ../circuits/comparator.sp
+.include ../circuits/th.sp
+.include ../circuits/bias.sp
 .param icm=40u
+* the track-and-hold input that gives the node current, at most the 30 uA full input
+.param iin={min(icm, 30u)}
 
 VDD VDD 0 {vdd}
 * phases held static: learning state first, the control block switches to the compare state
@@ -17,6 +21,19 @@ CP ACCP 0 30f
 CN ACCN 0 30f
 * differential test current, +1 A ac is +1 A on I(ACCP) - I(ACCN)
 ID ACCP ACCN 0
+
+* one track-and-hold in track, fed like its pin, with the bias block for VCN
+IIREF 0 IREF 20u
+RIREF IREF 0 100Meg
+CIREF IREF 0 1p
+XBIAS IREF VBN VGL VCL VCN VDD 0 bias
+ITH 0 THIN {iin} ac 0
+RTH THIN 0 100Meg
+CTH THIN 0 1p
+VTRACK TRACK 0 {vdd}
+* accumulator stand-in for the output, which the track-and-hold leaves alone in track
+VTHOUT THOUT 0 1.0
+XTH THIN THOUT TRACK VCN VDD 0 th
 
 .control
 set num_threads=1
@@ -60,5 +77,20 @@ noise v(ACCN,ACCP) ID dec 20 1e5 1e10
 setplot noise3
 let input_noise = sqrt(inoise_spectrum)
 wrdata compare.txt input_noise
+
+* track-and-hold in track: its memory transconductance from the diode's low-frequency impedance, and the
+* noise that the memory gate samples when TRACK falls, referred to the held current by tools/noise.py
+setplot ac2
+alter ID ac = 0
+alter ITH ac = 1
+ac dec 10 1e3 1e10
+let zth = mag(v(xth.g))
+let gm_th = 1/zth[0]
+set gm_th = $&gm_th
+noise v(xth.g) ITH dec 20 1e5 1e10
+setplot noise6
+let gate_noise_v = sqrt(onoise_total)
+let memory_gm_s = $gm_th
+wrdata track.txt gate_noise_v memory_gm_s
 .endc
 .end

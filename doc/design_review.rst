@@ -122,3 +122,80 @@ signoff/pending.
        A larger hold capacitor lowers it but slows the learning past its 10 nA settling limit, so the trade-off is
        not closed.
      - comparator_noise (own row, pending with its figure)
+
+Review of the first-cut converter
+---------------------------------
+
+The first-cut converter was reviewed by reading its netlists, running its benches at the three corners and
+measuring the dac's leg currents at DC. The findings below keep the same columns. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - The ladder legs were width-trimmed against 8 um units, so the split held at tt only: with an ideal
+       comparator the leg currents gave a DNL of 0.86 LSB at slow and 0.96 LSB at fast, and the convert bench
+       read code 128 as 129 at slow.
+     - serious
+     - Every ladder device, in both dac ladders and the bias replica, is one W = 4 um, L = 13 um unit: two in
+       series per leg, one as the series element. The steering cascodes are fingers of one size, 64 for leg 1
+       down to 1 for leg 7, so every leg terminal sits at the same voltage, and the dump cascodes drain into a
+       diode pfet near the accumulator level, so a terminal does not move when its leg is steered. The DC DNL is
+       DAC_DC_FIGURES. MISMATCH_TEXT
+     - dac_dnl at every corner, schematic and extracted (signoff/dac.toml); dac_dnl_mismatch; the headroom
+       bench
+   * - D2
+     - The comparator's differential stage rested its output near VDD less a pfet source-gate voltage while the
+       inverter that read it tripped near mid-supply, so every decision leaned toward 0 (threshold between 10
+       and 40 nA at fast with 10 uA nodes).
+     - serious
+     - D2_FIX
+     - comparator_threshold at every corner with 10 and 40 uA nodes; comparator_threshold_mismatch; cm_shift
+   * - D3
+     - The end of the compare phase could pull the latch inputs while a near-balanced latch was still deciding.
+     - serious until measured
+     - D3_FIX
+     - comparator bench prints latch_hold_ns and latch_decide_ns at every corner
+   * - D4
+     - The noise estimates left out the track-and-holds' held noise, and the comparator missed its own 10 nA
+       budget.
+     - moderate
+     - D4_FIX
+     - comparator_noise (own row); converter_noise_na printed by the same bench
+   * - D5
+     - The stack margins were read at one instant in a sample phase with a 30 uA node, not at the lowest node
+       voltage.
+     - moderate
+     - The headroom bench converts at a common mode of 30 uA, so a node carries 40 uA in a compare phase, finds
+       the lowest node voltage of the conversion and reads every margin there. At slow the lowest node is
+       0.698 V (a dip of a few nanoseconds when the memory outputs are exchanged), and the margins are 90 mV for
+       the steering cascodes, 139 mV for the track-and-hold memory and 96 mV for its cascodes. At fast the
+       lowest node is 1.331 V with margins of 509, 190 and 121 mV. The reference sinks run below saturation by
+       design, with the bias diode's drain held at node A by the replica ladder.
+     - headroom bench, run with signoff sim at slow and fast on the schematic
+   * - D6
+     - VCN was driven from about 25 kOhm into 1.8 pF, and both track-and-holds kick it at once.
+     - minor
+     - The VCN diode now carries about 20 uA at twice the width (about 12 kOhm) into 3.6 pF. With the bias
+       block and both track-and-holds on the line, the kick is at most 3 mV and the held current droops by at
+       most 21 nA over the hold (fast, 30 uA, 1.6 V node), inside the 23 nA budget for level-dependent
+       injection and droop.
+     - th_hold at every corner, with the bias block driving VCN into both track-and-holds
+   * - D7
+     - The second track-and-hold cascode might not hold D at fast with 10 uA.
+     - minor
+     - Checked, no change needed: at fast with 10 uA D moves by 0.15 to 0.16 V between track and hold and the
+       held error is 1.2 to 3.9 nA for node voltages of 0.8 to 1.6 V.
+     - th_hold at fast (the 1.6 V node case runs at the fast corner only)
+   * - D8
+     - The body-tied steering cascodes need isolated p-wells.
+     - layout
+     - Each steering cell's cascodes sit in their own p-well in deep n-well, tapped to the leg terminal, beside
+       their leg. The drawn dac passes DRC and LVS and its extraction carries the pocket capacitance.
+     - signoff/dac.toml (drc, lvs, pex, dac_dnl on the extracted netlist)

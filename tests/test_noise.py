@@ -68,6 +68,32 @@ class Noise(unittest.TestCase):
         self.assertNotEqual(run(self.learn, os.path.join(CASES, "codes_garbled_value.txt"))[0], 0)
         self.assertNotEqual(run(self.learn, os.path.join(CASES, "codes_empty.txt"))[0], 0)
 
+    def write_track(self, gate_noise, gm):
+        self.track = os.path.join(self.folder.name, "track.txt")
+        with open(self.track, "w") as handle:
+            handle.write(f"gate_noise_v memory_gm_s\n{gate_noise} {gm}\n")
+
+    def test_two_track_and_holds_add_to_the_comparator(self):
+        # 50 uV on a gate with 400 uS holds 20 nA in each track-and-hold, 28.28 nA for the pair
+        print("noise: held track-and-hold noise beside a 30 nA comparator")
+        self.write(157e-6, 270e-6, 0.0)
+        self.write_track(50e-6, 400e-6)
+        status, text = run(self.learn, self.compare, "--track-hold", self.track)
+        self.assertEqual(status, 0, text)
+        self.assertAlmostEqual(figure(text, "track_hold_noise_na"), 20.0, delta=0.01)
+        self.assertAlmostEqual(figure(text, "converter_noise_na"), math.hypot(20.0 * math.sqrt(2), 29.97),
+                               delta=0.05)
+
+    def test_track_and_hold_table_missing_or_garbled(self):
+        print("noise: missing and garbled track-and-hold tables")
+        self.write(1e-4, 1e-4, 1e-12)
+        self.assertNotEqual(run(self.learn, self.compare, "--track-hold",
+                                os.path.join(CASES, "no_such_file.txt"))[0], 0)
+        self.assertNotEqual(run(self.learn, self.compare, "--track-hold",
+                                os.path.join(CASES, "codes_garbled_value.txt"))[0], 0)
+        self.write_track(50e-6, 0.0)
+        self.assertNotEqual(run(self.learn, self.compare, "--track-hold", self.track)[0], 0)
+
     def test_negative_transconductance_is_refused(self):
         self.write(1e-4, -1e-4, 1e-12)
         self.assertNotEqual(run(self.learn, self.compare)[0], 0)

@@ -8,6 +8,7 @@ import sys
 from codes import MeasureError, read_table, table_path
 
 LEARN_COLUMNS = ["gate_noise_v", "memory_gm_s"]
+TRACK_COLUMNS = ["gate_noise_v", "memory_gm_s"]
 COMPARE_COLUMNS = ["frequency", "input_noise"]
 
 
@@ -41,11 +42,24 @@ def learn_noise(row):
     return row["gate_noise_v"] * row["memory_gm_s"] / math.sqrt(2)
 
 
+def track_hold_noise(row):
+    """Noise that one track-and-hold memory samples and holds, in A at its output.
+
+    Each input has its own track-and-hold and their errors are independent, so the pair adds sqrt(2) of this
+    to the input difference.
+    """
+    if row["gate_noise_v"] < 0 or row["memory_gm_s"] <= 0:
+        raise MeasureError("the track-mode noise or transconductance is not positive")
+    return row["gate_noise_v"] * row["memory_gm_s"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("learn", help="table of gate_noise_v and memory_gm_s, relative to SIGNOFF_DIR")
     parser.add_argument("compare", help="table of frequency and input_noise, relative to SIGNOFF_DIR")
     parser.add_argument("--integration", type=float, default=100e-9, help="compare phase in seconds")
+    parser.add_argument("--track-hold", help="table of one track-and-hold's gate_noise_v and memory_gm_s in track;"
+                        " adds the converter's input-referred estimate")
     arguments = parser.parse_args(argv)
 
     try:
@@ -55,12 +69,22 @@ def main(argv=None):
         held = learn_noise(learn_rows[0])
         compared = compare_noise(read_table(table_path(arguments.compare), COMPARE_COLUMNS, axis="frequency"),
                                  arguments.integration)
+        sampled = None
+        if arguments.track_hold:
+            track_rows = read_table(table_path(arguments.track_hold), TRACK_COLUMNS, axis=None)
+            if len(track_rows) != 1:
+                raise MeasureError(f"{arguments.track_hold} must hold one row, not {len(track_rows)}")
+            sampled = track_hold_noise(track_rows[0])
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print(f"learn_noise_na = {held * 1e9:.3f}")
     print(f"compare_noise_na = {compared * 1e9:.3f}")
     print(f"noise_na = {math.hypot(held, compared) * 1e9:.3f}")
+    if sampled is not None:
+        converter = math.sqrt(2 * sampled ** 2 + held ** 2 + compared ** 2)
+        print(f"track_hold_noise_na = {sampled * 1e9:.3f}")
+        print(f"converter_noise_na = {converter * 1e9:.3f}")
     return 0
 
 
