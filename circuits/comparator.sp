@@ -163,8 +163,19 @@ Cw_FPN FPN VSS 2f
 * differential gain stage, off in the sample phase
 * Both nodes drift together when the two memories hold the same injection error, so the latch
 * is driven from the difference of the two inverter outputs and their common level is rejected.
-* long L limits the tail to a few uA, on only in the compare phase
-XMAT AT C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias for the tail and the read-out sink, always on so the tail starts at full current
+* long L sets about 2 uA with the gate at VSS
+XMBP NB VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* mirror unit, long L for matching between the tail and the read-out sink
+XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_NB NB VSS 3f
+* tail of two mirror units, switched on only in the compare phase
+XMAT AT C ATS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror unit
+XMAT1 ATS NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror unit
+XMAT2 ATS NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_ATS ATS VSS 2f
 * lvt input pair in moderate inversion, the tail node stays near 0.2 V at the slow corner
 XMA1 OA YN AT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as XMA1
@@ -178,14 +189,22 @@ XMAR OB C VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 
 Cw_AT AT VSS 2f
 Cw_OA OA VSS 2f
 Cw_OB OB VSS 2f
-* inverters to the latch rails, L=0.5 limits the current while OB crosses the trip point
-XMG1P GAN OB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* read-out stage
+* Matched to XMA3 with a sink of half the tail, so GCS trips where OB rests at balance. An inverter
+* on OB tripped near mid-supply, far below that rest level, and leaned every decision toward 0.
+XMG1P GCS OB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one mirror unit, half the tail
+XMG1N GCS NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_GCS GCS VSS 3f
+* inverters to the latch rails, because the lvt pfet leaves GCS tens of mV above VSS for a 0
+* L=0.5 limits the current while GCS crosses the trip point
+XMG2P GAP GCS VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * half the pfet width
-XMG1N GAN OB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* same as XMG1P
-XMG2P GAP GAN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* same as XMG1N
-XMG2N GAP GAN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG2N GAP GCS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* same as XMG2P
+XMG3P GAN GAP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* same as XMG2N
+XMG3N GAN GAP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_GAP GAP VSS 5f
 Cw_GAN GAN VSS 5f
 
