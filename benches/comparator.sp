@@ -54,7 +54,7 @@ VEXPECT expect 0 PWL(0 0 600n 0 601n {vdd} 800n {vdd} 801n 0 1200n 0 1201n {vdd}
 VTIMED timed 0 PWL(0 0 600n 0 601n {vdd} 800n {vdd} 801n 0 1400n 0 1401n {vdd} 1600n {vdd} 1601n 0)
 
 .save v(xdut.ph_compare) v(xdut.xcomparator.gap) v(xdut.xcomparator.gan) v(CMP) v(checked) v(expect)
-+ v(timed) v(xdut.accp) v(xdut.accn)
++ v(timed) v(xdut.accp) v(xdut.accn) v(xdut.strobe) v(xdut.xcomparator.la) v(xdut.xcomparator.lb)
 
 .control
 set num_threads=1
@@ -78,13 +78,16 @@ let excursion_plus_mv = 1000 * max(max(accp_high_plus - accp_trip_plus, accp_tri
 echo "node_excursion_minus20_mv = $&excursion_minus_mv"
 echo "node_excursion_plus20_mv = $&excursion_plus_mv"
 
-* Latch inputs and phases for the resolve time
+* Latch inputs, latch outputs and phases for the resolve time and the latch margin
 linearize
 let compare = v(xdut.ph_compare)
 let latch_p = v(xdut.xcomparator.gap)
 let latch_n = v(xdut.xcomparator.gan)
+let strobe = v(xdut.strobe)
+let latch_a = v(xdut.xcomparator.la)
+let latch_b = v(xdut.xcomparator.lb)
 set wr_singlescale
 set wr_vecnames
-wrdata resolve.txt compare latch_p latch_n v(cmp) v(checked) v(expect) v(timed)
+wrdata resolve.txt compare latch_p latch_n v(cmp) v(checked) v(expect) v(timed) strobe latch_a latch_b
 .endc
 .end

@@ -31,8 +31,9 @@ XMD1P X1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XMD1N X1 CLKD K1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * W/L of 1/2 mirrors about 7 uA from VBN, short L keeps the charge shared with K1 small
 XMD1S K1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ramp capacitor, about 3 ns to the detector trip; a gate capacitor follows the sink's oxide over the corners
-XMCD1 VSS X1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ramp capacitor, about 3 ns to the detector trip with the two detectors' gates; a gate capacitor
+* follows the sink's oxide over the corners
+XMCD1 VSS X1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_X1 X1 VSS 2f
 Cw_K1 K1 VSS 1f
 * skewed detector, trip near the nfet threshold, which tracks the sink current over the corners
@@ -40,6 +41,18 @@ XMY1P Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 p
 * strong nfet sets the low trip point
 XMY1N Y1 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_Y1 Y1 VSS 2f
+* compare end, X1 below a high trip point, so the compare phase outlasts the strobe by about 1.5 ns
+* and always ends before the sample detector trips on the same ramp
+* strong lvt pfet sets the high trip point
+XMYCP YC X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak nfet
+XMYCN YC X1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* YCB is CLKB with its falling edge delayed to the compare end, minimum size
+XMYBP YCB YC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pfet
+XMYBN YCB YC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cw_YC YC VSS 2f
+Cw_YCB YCB VSS 3f
 * PH_SAMPLE = CLKD and Y1
 * NAND pull-up, minimum size
 XMS1P SMB CLKD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,11 +69,11 @@ XMS4N PH_SAMPLE SMB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 Cw_SN1 SN1 VSS 1f
 Cw_SMB SMB VSS 2f
 
-* non-overlap delay, X2 falls after the clock falls
+* non-overlap delay, X2 falls after the clock falls and is reset at the compare end
 * fast reset, minimum size
-XMD2P X2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD2P X2 YCB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * switch above the sink
-XMD2N X2 CLKB K2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD2N X2 YCB K2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * same sink as XMD1S
 XMD2S K2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate ramp capacitor, about 1.5 ns to the detector trip
@@ -72,13 +85,13 @@ XMY2P Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 p
 * same as XMY1N
 XMY2N Y2 X2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_Y2 Y2 VSS 2f
-* PH_COMPARE = CLKB and Y2
+* PH_COMPARE = YCB and Y2
 * NAND pull-up, minimum size
-XMC1P CMB CLKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1P CMB YCB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NAND pull-up
 XMC2P CMB Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series pull-down, twice minimum for the stack
-XMC1N CMB CLKB CN1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1N CMB YCB CN1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series pull-down
 XMC2N CN1 Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W for a 0.2 ns edge into the comparator's phase drivers

@@ -113,8 +113,8 @@ XMZPP IP SZB YP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd
 XCFP YP FP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * reset of the level shift in the sample phase, minimum lvt transmission gate
 XMRPN FP SZ ACCP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* same size as the nfet
-XMRPP FP SZB ACCP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* standard pfet, because an lvt one leaks microamps once a conducting source follower lifts FP to VDD
+XMRPP FP SZB ACCP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_FP FP VSS 3f
 * source follower, W sets 20 uA into ACCP with YP below VDD - 0.1 V at the slow corner
 XMFPN FNP FP ACCP ACCP sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -147,7 +147,7 @@ XCFN YN FN sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * same as XMRPN
 XMRNN FN SZ ACCN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * same as XMRPP
-XMRNP FN SZB ACCN VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRNP FN SZB ACCN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_FN FN VSS 3f
 * same as XMFPN
 XMFNN FNN FN ACCN ACCN sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
