@@ -118,14 +118,15 @@ XMRPP FP SZB ACCP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1
 Cw_FP FP VSS 3f
 * source follower, W sets 20 uA into ACCP with YP below VDD - 0.1 V at the slow corner
 XMFPN FNP FP ACCP ACCP sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sink follower, W sets 20 uA out of ACCP with YP above 0.1 V at the slow corner
-XMFPP FPP FP ACCP ACCP sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sink follower, W sets 20 uA out of ACCP with YP above 0.1 V at the slow corner, and its gm keeps
+* the node pole above the loop's crossing
+XMFPP FPP FP ACCP ACCP sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * enable switches, off in the sample phase so the memory alone sets the node
 XMEPP FNP CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * rail switch, W keeps its drop small at 20 uA
 XMEPN FPP C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * compensation, lowers the inverter pole so the loop through a conducting follower keeps its phase margin
-XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 Cw_IP IP VSS 2f
 Cw_YP YP VSS 5f
 Cw_FNP FNP VSS 2f
@@ -152,13 +153,13 @@ Cw_FN FN VSS 3f
 * same as XMFPN
 XMFNN FNN FN ACCN ACCN sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as XMFPP
-XMFNP FPN FN ACCN ACCN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFNP FPN FN ACCN ACCN sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same as XMEPP
 XMENP FNN CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as XMEPN
 XMENN FPN C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as XCYP
-XCYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 Cw_IN IN VSS 2f
 Cw_YN YN VSS 5f
 Cw_FNN FNN VSS 2f
@@ -167,10 +168,10 @@ Cw_FPN FPN VSS 2f
 * differential gain stage, off in the sample phase
 * Both nodes drift together when the two memories hold the same injection error, so the latch
 * is driven from the difference of the two inverter outputs and their common level is rejected.
-* bias for the tail and the read-out sink, always on so the tail starts at full current
+* bias for the tail, always on so the tail starts at full current
 * long L sets about 2 uA with the gate at VSS
 XMBP NB VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* mirror unit, long L for matching between the tail and the read-out sink
+* mirror unit
 XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_NB NB VSS 3f
 * tail of two mirror units, switched on only in the compare phase
@@ -194,11 +195,19 @@ Cw_AT AT VSS 2f
 Cw_OA OA VSS 2f
 Cw_OB OB VSS 2f
 * read-out stage
-* Matched to XMA3 with a sink of half the tail, so GCS trips where OB rests at balance. An inverter
-* on OB tripped near mid-supply, far below that rest level, and leaned every decision toward 0.
+* Matched to XMA3 against a sink that copies the current of XMA3, so GCS trips where OB rests at
+* balance whatever the tail carries. An inverter on OB tripped near mid-supply, far below that
+* rest level, and leaned every decision toward 0.
 XMG1P GCS OB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one mirror unit, half the tail
-XMG1N GCS NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as XMA3, copies its current
+XMGR GR OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink mirror unit, long L for matching
+XMGD GR GR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as XMGD
+XMG1N GCS GR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds GCS low outside the compare phase, weak so the latch inputs hold for a while after it ends
+XMGZ GCS CB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_GR GR VSS 2f
 Cw_GCS GCS VSS 3f
 * inverters to the latch rails, because the lvt pfet leaves GCS tens of mV above VSS for a 0
 * L=0.5 limits the current while GCS crosses the trip point
