@@ -126,7 +126,7 @@ XMEPP FNP CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 * rail switch, W keeps its drop small at 20 uA
 XMEPN FPP C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * compensation, lowers the inverter pole so the loop through a conducting follower keeps its phase margin
-XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 Cw_IP IP VSS 2f
 Cw_YP YP VSS 5f
 Cw_FNP FNP VSS 2f
@@ -159,7 +159,7 @@ XMENP FNN CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 * same as XMEPN
 XMENN FPN C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as XCYP
-XCYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 Cw_IN IN VSS 2f
 Cw_YN YN VSS 5f
 Cw_FNN FNN VSS 2f
