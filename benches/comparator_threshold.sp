@@ -50,14 +50,21 @@ RENN6 0 EN_N6 100
 RENN7 0 EN_N7 100
 
 .save v(VDD) v(CMP) v(stim_p) v(stim_n)
++ @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
 
 * Bisection of I(INP) - I(INN) over -16 to +16 nA, five decisions to a 1 nA bracket.
+* The threshold is referred to the comparator's nodes, as the difference of the currents that the
+* held track-and-holds and leg 1 sink from them, so the track-and-hold and ladder imbalances stay
+* out of it. The pin difference at the flip is printed beside it.
 * A decision ends at the strobe 400 ns + 400 ns * k and is read 15 ns later.
 let low = -16
 let high = 16
+let low_node = 0
+let high_node = 0
 let steps = 5
 let step = 0
 let max_step = 1n
@@ -76,12 +83,17 @@ dowhile step < steps
     echo "comparator_threshold: CMP at $&decided V is not a logic level at $&stopped_ns ns"
     let failed = 1
   end
+  let sink_p = @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
+  let sink_n = @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
+  let node_difference = (sink_p[points - 1] - sink_n[points - 1]) * 1e9
   if decided gt vhalf
     let high = difference
+    let high_node = node_difference
   else
     let low = difference
+    let low_node = node_difference
   end
-  echo "decision $&step at $&difference nA gives $&decided V, threshold between $&low and $&high nA"
+  echo "decision $&step at $&difference nA on the pins, $&node_difference nA on the nodes, gives $&decided V"
   let step = step + 1
   if step lt steps
     let difference = (low + high) / 2
@@ -105,7 +117,9 @@ if high ge 16
   let failed = 1
 end
 if failed eq 0
-  let threshold = (low + high) / 2
+  let pin_threshold = (low + high) / 2
+  let threshold = (low_node + high_node) / 2
+  echo "pin_threshold_na = $&pin_threshold"
   echo "threshold_na = $&threshold"
 end
 .endc
