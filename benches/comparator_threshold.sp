@@ -52,6 +52,7 @@ RENN7 0 EN_N7 100
 .save v(VDD) v(CMP) v(stim_p) v(stim_n)
 + @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xcomparator.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcomparator.xmnb.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -116,6 +117,13 @@ if high ge 16
   echo "comparator_threshold: no decision of 1 below +16 nA"
   let failed = 1
 end
+* memory part of the last decision's threshold, from the held currents 30 ns into its compare phase
+let held_at = 330n + 400n * (steps - 1)
+meas tran held_p find @m.xdut.xcomparator.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] at=$&held_at
+meas tran held_n find @m.xdut.xcomparator.xmnb.msky130_fd_pr__pfet_01v8_lvt[id] at=$&held_at
+let memory_offset = ((held_n - sink_n[points - 1]) - (held_p - sink_p[points - 1])) * 1e9 / 2
+echo "memory_offset_na = $&memory_offset"
+
 if failed eq 0
   let pin_threshold = (low + high) / 2
   let threshold = (low_node + high_node) / 2
