@@ -48,16 +48,14 @@ XMPA XPM GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48
 XMPB DP GP XPM VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * hold capacitor sets the kT/C noise against the 70 ns settling
 XCGP GP VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-* gate switch, transmission gate whose lvt nfet conducts where the gate sits near 0.9 V
-* Minimum L and a standard pfet keep the mismatch of the injected charge small, because the
-* held current moves by gm times that charge over the hold capacitance.
-XMGPN GP S DP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* standard pfet, 2.4 times less threshold mismatch than the lvt one, twice the nfet for the fast corner
-XMGPP GP SB DP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate switch, lvt transmission gate because the gate sits near 0.9 V
+XMGPN GP S DP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice the nfet for a balanced on-resistance of about 10 kOhm
+XMGPP GP SB DP VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy, half of each switch device, takes back the channel charge
-XMDPN GP SB GP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDPN GP SB GP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * half of XMGPP
-XMDPP GP S GP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPP GP S GP VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_XPM XPM VSS 5f
 Cw_GP GP VSS 5f
 Cw_DP DP VSS 10f
@@ -70,13 +68,13 @@ XMNB DN GN XNM VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=0.5 ad=20.88 as=20.88 pd=1
 * same as XCGP
 XCGN GN VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * same as XMGPN
-XMGNN GN S DN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNN GN S DN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as XMGPP
-XMGNP GN SB DN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGNP GN SB DN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as XMDPN
-XMDNN GN SB GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDNN GN SB GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * same as XMDPP
-XMDNP GN S GN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDNP GN S GN VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_XNM XNM VSS 5f
 Cw_GN GN VSS 5f
 Cw_DN DN VSS 10f
