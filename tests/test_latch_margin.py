@@ -18,13 +18,14 @@ START = 0.9
 STEP = 0.05e-9
 
 
-def write_run(path, windows, columns=None, kick=0.0):
+def write_run(path, windows, columns=None, kick=0.0, unsettled=None):
     """Write a comparator run in which each window is (hold, decide) in seconds, or hold None.
 
     A window is 200 ns long with the compare phase in its second half and a one decided in it.
     STROBE rises at the window's end. The latch inputs keep their level for hold after the strobe
     and then slew back to START at 1 V/ns, after a kickback of kick volts in the first 0.3 ns. latch_b falls after the strobe so that the latch outputs
-    are half the supply apart after decide.
+    are half the supply apart after decide. The window numbered unsettled ends with latch_p at
+    1.3 V, between the rails.
     """
     names = ["time", "v(compare)", "v(latch_p)", "v(latch_n)", "v(cmp)", "v(checked)", "v(expect)",
              "v(timed)", "v(strobe)", "v(latch_a)", "v(latch_b)"]
@@ -51,6 +52,8 @@ def write_run(path, windows, columns=None, kick=0.0):
             hold, decide = windows[number - 1]
             cmp = VDD if offset > 1e-9 else 0.0
             level_p = START + (VDD - START) * (1 - math.exp(-20))
+            if number - 1 == unsettled:
+                level_p = 1.3
             level_n = START * math.exp(-20)
             latch_p, latch_n = level_p, level_n
             if offset < 0.3e-9:
@@ -110,6 +113,15 @@ class LatchMargin(unittest.TestCase):
         status, text = run(self.path, "--rising-for-one", "latch_p", "--vdd", str(VDD), "--latch-margin")
         self.assertEqual(status, 0, text)
         self.assertAlmostEqual(figure(text, "latch_hold_ns"), 3.18, delta=0.06)
+
+    def test_inputs_still_moving_at_the_strobe_are_not_timed(self):
+        print("latch margin: input mid-rail at the strobe leaves the settled window's hold")
+        status, text = self.measure([(4e-9, 1e-9), (1e-9, 1e-9)], )
+        self.assertAlmostEqual(figure(text, "latch_hold_ns"), 1.18, delta=0.06)
+        write_run(self.path, [(4e-9, 1e-9), (1e-9, 1e-9)], unsettled=1)
+        status, text = run(self.path, "--rising-for-one", "latch_p", "--vdd", str(VDD), "--latch-margin")
+        self.assertEqual(status, 0, text)
+        self.assertAlmostEqual(figure(text, "latch_hold_ns"), 4.18, delta=0.06)
 
     def test_inputs_that_never_move_give_no_figure(self):
         print("latch margin: no hold at all")

@@ -92,8 +92,9 @@ def latch_margin(rows, vdd):
     """Shortest hold of the latch inputs after a strobe, and longest decision of the latch.
 
     The hold ends when either latch input has moved HOLD_SHARE of the supply from its level at the
-    strobe, which leaves out the latch's own kickback of some tens of millivolts. A strobe after which
-    neither input moves bounds nothing. The latch has decided when its two outputs lie
+    strobe, which leaves out the latch's own kickback of some tens of millivolts. Only strobes that
+    find both inputs within HOLD_SHARE of a rail are timed, because an input still on its way there
+    keeps moving for reasons of its own. A strobe after which neither input moves bounds nothing. The latch has decided when its two outputs lie
     half the supply apart.
     """
     threshold = vdd / 2
@@ -107,8 +108,10 @@ def latch_margin(rows, vdd):
     decide = None
     for strobe in strobes:
         stop = min(strobe + HOLD_SEARCH, rows[-1]["time"])
+        levels = [value_at(rows, name, strobe) for name in ("latch_p", "latch_n")]
+        settled = all(min(level, vdd - level) <= HOLD_SHARE * vdd for level in levels)
         for name in ("latch_p", "latch_n"):
-            moved = first_departure(rows, name, strobe, stop, HOLD_SHARE * vdd)
+            moved = first_departure(rows, name, strobe, stop, HOLD_SHARE * vdd) if settled else None
             if moved is not None:
                 hold = moved - strobe if hold is None else min(hold, moved - strobe)
 
@@ -123,7 +126,7 @@ def latch_margin(rows, vdd):
                                f"at {strobe * 1e9:.1f} ns")
         decide = apart - strobe if decide is None else max(decide, apart - strobe)
     if hold is None:
-        raise MeasureError("no latch input moves after any strobe")
+        raise MeasureError("no settled latch input moves after any strobe")
     return hold, decide
 
 

@@ -1,11 +1,11 @@
 Comparator threshold spread from the memories
 =============================================
 
-This failure is open. The mismatch run of comparator_threshold at the typical corner with
-10 uA nodes gave thresholds of -1.7, -7.8, -3.8, above +16, -8.8, -14.4, +13.6, +0.1, below
+This failure is open. With the minimum-length gate switches described below, the mismatch run
+of comparator_threshold at the typical corner with 10 uA nodes gave thresholds of -1.7, -7.8, -3.8, above +16, -8.8, -14.4, +13.6, +0.1, below
 -16 and -2.0 nA in its first ten samples, against a limit of 10 nA either way. The nominal
 threshold is -0.5 nA. The bench prints the memory part of the threshold, half the difference
-of the two memories' errors against their node currents, and in sample 2 that part alone is
+of the two memories' errors against their node currents, and in sample 2 that part alone was
 -8.0 of the -7.8 nA. The charge that each memory gate switch and its dummy leave on the hold
 capacitor differs between the two memories through their threshold mismatch, and the memory
 turns it into current with its gm.
