@@ -16,3 +16,8 @@ capacitor was shortened from L=1.4 to L=0.6 to carry the new detector's gates, s
 phase still starts 3.3 ns (fast) to 4.7 ns (slow) after the clock. In the sample phase a weak
 nfet (XMGZ) now holds the read-out low, so the latch inputs also fall slowly once the compare
 phase has ended.
+
+The comparator bench now prints the hold, timed from strobes that find both latch inputs within
+10 % of a rail until either has moved by 10 % of the supply, and the decision time, from the
+strobe until the latch outputs lie half the supply apart. The hold is 1.91 to 2.11 ns at the fast
+corner and 2.71 to 2.77 ns at the slow corner, against decisions of 0.15 to 0.37 ns.

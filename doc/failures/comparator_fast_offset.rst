@@ -21,4 +21,6 @@ the tail stays saturated. Two inverters take the stage output to the latch rails
 stage output stays some 10 mV above VSS for a 0 at the fast corner, which the resolve-time
 measurement cannot tell from a latch input still moving.
 
-comparator_dev at the fast corner now decides every bit down to +5 and -5 nA.
+comparator_dev at the fast corner now decides every bit down to +5 and -5 nA, and the
+comparator_threshold bench finds the threshold at -0.5 nA (typical), +0.4 to +0.5 nA (slow) and
+-0.5 nA (fast) with 10 and 40 uA nodes.
