@@ -14,6 +14,9 @@ Minimum-length gate switches with a standard pfet (5.86 mV um against the lvt pf
 cut the memory part in two comparator_dev samples from -10.3 and +17.2 nA to +3.1 and +3.5 nA.
 At the slow corner the standard pfet is off where the memory gate sits near 0.9 V, and the
 memory loop kept only 42.7 degrees with 10 uA nodes (46.1 degrees with a twice wider lvt nfet),
-so the lvt transmission gates were restored. Doubling the inverters' length (W=1.68, L=1),
+so the lvt transmission gates were restored. With them, the first samples at the typical corner
+give thresholds of -13.7, +4.2, +4.7 and +13.4 nA with 10 uA nodes, of which the memories
+account for -17.7, +3.6, +2.0 and +12.6 nA, and sample 1 with 40 uA nodes lies below -16 nA
+with -43.8 nA from the memories. Doubling the inverters' length (W=1.68, L=1),
 which doubles their gain and quarters their trip-point mismatch, moved sample 2 only from -7.8
 to -8.9 nA and was not kept.
