@@ -28,8 +28,9 @@ XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 p
 XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same units and connection as the dac ladders
-XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128
+XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=128 m=128
 * replica of a steering cascode at twice the leg 1 current (128 fingers), so TR sits at the leg terminal voltage
+* (mult as in the steering cascodes)
 
 * diode connection from the pin to the mirror gate
 XMTN VBN VDD IREF VBN sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

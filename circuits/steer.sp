@@ -20,11 +20,13 @@ XMDN GD EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 
 * same as XMAN
 
 * switched cascodes
-XMCA ACC GA T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} m={mcas}
+XMCA ACC GA T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} mult={mcas} m={mcas}
 * Every cascode is mcas fingers of one W=0.5 L=1 device, 64 for leg 1 down to 1 for leg 7, so every leg
 * terminal sits at the same voltage within about 5 mV. Near the linear region of the deep legs a millivolt
-* on a terminal moves its leg by up to 20 nA.
-XMCD DUMP GD T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} m={mcas}
+* on a terminal moves its leg by up to 20 nA. mult tells the kit's model that the fingers draw their
+* threshold offsets apart (7.7 mV for one finger, over sqrt(mcas) for the cascode), because m alone gives
+* every finger the same draw.
+XMCD DUMP GD T T sky130_fd_pr__nfet_01v8_lvt W={wcas} L={lcas} ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} mult={mcas} m={mcas}
 * same size as the node cascode, and its drain sits near the node level, so the terminal does not move
 * when the leg is steered
 .ends

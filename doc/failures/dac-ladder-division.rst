@@ -56,3 +56,51 @@ terminals takes the deep legs out of that region and shrinks the spread, at the 
 
 With the as-built ladder the worst of 30 samples is 1.25 LSB at slow, 1.40 LSB at tt and 1.40 LSB at
 fast.
+
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 30 samples of dac_dnl at tt were rerun with the threshold mismatch of one group of devices switched
+off at a time (a local copy of the kit's device models with the mismatch term set to zero, which keeps
+every other device's draw). Before the change below, the schematic run gave a worst of 1.60 LSB at tt:
+
+| Mismatch kept on | Leg 1 sigma P / N (nA) | Worst of 30 (LSB) |
+|---|---|---|
+| every device | 48 / 55 | 1.60 |
+| every device but the steering cascodes | 25 / 23 | 0.17 |
+| every device but the ladder units | 48 / 54 | 1.67 |
+| every device but the reference sinks | 49 / 55 | 1.60 |
+| every device but the bias block | 41 / 42 | 1.63 |
+| the steering cascodes alone | 43 / 40 | 1.69 |
+| the ladder units alone | 5.9 / 5.7 | 0.15 |
+
+The steering cascodes carry the spread. Each was drawn as one W=0.5 L=1 device with m set to its finger
+count, and m makes every finger take the same draw, so the 64 fingers of leg 1 moved its terminal by
+the 7.7 mV sigma of a single finger (every terminal spread by 5 to 8 mV sigma). Passing mult with the
+same value as m, as the kit's own schematic symbols do, gives the cascode the spread of its fingers
+drawn apart, 7.7 mV over the square root of the finger count. This is now done for every steering
+cascode and for the replica cascode of the bias block. With it the worst of 30 is 0.66 LSB at tt, 0.60
+LSB at slow and 0.68 LSB at fast, and the leg sigmas at tt are 9, 9, 8, 11, 11, 14 and 11 nA for legs 1
+to 7 of the P ladder. Leg 1 is now within the 12 nA budget, but the deep legs, with one to eight
+fingers each, are not (leg 7 carries 156 nA and varies by 7 %).
+
+Larger cascode fingers
+~~~~~~~~~~~~~~~~~~~~~~
+
+Larger fingers with the same W/L (0.5) keep every leg at the same current density. They raise the
+terminals by 12 to 27 mV, so the VCL diode (XMCL) was widened to bring them back, which also improves the
+DC division. Every row below has mult on the cascodes. The accumulator capacitance is the dac's share
+at tt and 1 MHz with every leg steered to the node (71 fF as built):
+
+| Finger, XMCL width | DNL at DC slow / tt / fast (LSB) | Worst of 30 at tt (LSB) | Other cost |
+|---|---|---|---|
+| W=0.5 L=1, 1.3 um (as built) | 0.075 / 0.083 / 0.081 | 0.66 | none |
+| W=0.5 L=1, 1.4 um | 0.080 / 0.031 / 0.026 | 0.69 | convert not run |
+| W=1 L=2, 1.3 um | 0.119 / 0.128 / 0.130 | 0.39 | VCL ripple 90 mV, legs settle in 180 to 224 ns at slow |
+| W=1 L=2, 1.5 um | 0.079 / 0.028 / 0.025 | 0.36 | same fingers as above |
+| W=1.5 L=3, 1.6 um | 0.060 / 0.046 / 0.032 | 0.27 | 171 fF on ACCP, convert at slow misses by 3 LSB |
+| W=2 L=4, 1.7 um | 0.054 / 0.038 / 0.022 | 0.21 | VCL ripple 260 mV, legs settle in 222 to 229 ns at slow, convert at slow misses by 29 LSB |
+
+Only W=2 L=4 fingers meet the row at tt, and they break the converter. The cascode gates, switched
+between VSS and VCL, then hold about 34 pF against the 7 pF that decouples VCL. The fingers stay at
+W=0.5 L=1 and the XMCL width at 1.3 um, and the row remains open.
