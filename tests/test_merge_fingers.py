@@ -29,6 +29,7 @@ class MergeFingers(unittest.TestCase):
         pair = devices[0].split()
         self.assertEqual(pair[1:6], ["A", "G", "B", "VSS", "sky130_fd_pr__nfet_01v8_lvt"])
         self.assertIn("m=2", pair)
+        self.assertIn("mult=2", pair)
         # A carries the narrow junction of both fingers, B the wide one
         self.assertIn("ad=0.0725", pair)
         self.assertIn("as=0.145", pair)
@@ -39,6 +40,7 @@ class MergeFingers(unittest.TestCase):
         single = [line for line in lines if line.startswith("X2 ")]
         self.assertEqual(len(single), 1)
         self.assertNotIn("m=", single[0])
+        self.assertNotIn("mult=", single[0])
         self.assertIn("w=1", single[0].split())
 
     def test_capacitors_are_kept(self):

@@ -37,7 +37,8 @@ def merge(lines):
     """Return the netlist with every group of parallel, equal fingers written as one device with m.
 
     Fingers are parallel when they share model, W, L, gate and body, and join the same two nets at drain
-    and source in either order. Area and perimeter are averaged over the group, so that m restores them.
+    and source in either order. Area and perimeter are averaged over the group, so that m restores them,
+    and mult equals m, so that the kit's model divides the group's mismatch as for separate fingers.
     """
     out = []
     groups = {}
@@ -91,8 +92,9 @@ def write_group(key, group):
     text = (f"{group['first']} {group['drain']} {gate} {group['source']} {body} {model}"
             f" ad={area['ad']:.6g} pd={area['pd']:.6g} as={area['as']:.6g} ps={area['ps']:.6g}"
             f" w={width:g} l={length:g}")
+    # mult tells the kit's model that the fingers draw their mismatch apart, as drawn; m alone shares one draw
     if count > 1:
-        text += f" m={count}"
+        text += f" mult={count} m={count}"
     return text
 
 
