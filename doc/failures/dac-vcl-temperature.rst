@@ -26,7 +26,7 @@ accumulator nodes at the bench's own level (0.856 V at slow, 1.456 V at fast).
 | ss_hot | 1.0 / 1.2 | 0.47 to 0.62 / 0.58 to 0.66 | 0.02 / 0.04 |
 | ff_hot_low | 1.0 / 1.2 | below 0.50 / 0.50 to 0.61 | 0.23 / 0.04 |
 | fs_hot_low | 1.0 / 1.2 | below 0.47 / 0.47 to 0.61 | 0.23 / 0.02 |
-| ff_rc_high | 1.0 / 1.2 | none / 0.45 to 0.53 | 0.56 / 0.17 |
+| ff_rc_high | 1.0 / 1.2 | none / 0.45 to 0.49 | 0.56 / 0.17 |
 | ss_cold_high | 1.0 / 1.2 | 0.33 to 0.46 / 0.46 to 0.51 | 0.07 / 0.15 |
 | ff_cold | 1.0 / 1.2 | none / 0.38 to 0.47 | 0.29 / 0.07 |
 | sf_cold_low | 1.0 / 1.2 | 0.48 to 0.53 / 0.49 to 0.54 | 0.09 / 0.21 |
@@ -49,7 +49,7 @@ would then pass through the reference diode and raise every dac current by the s
 
 | XMCS | Terminal above node A, slow / tt / fast (V) | DNL slow / tt / fast (LSB) | Worst crossed (LSB) |
 |---|---|---|---|
-| nfet_01v8 W=6 L=2 | not taken / 0.59 / not taken | 0.48 / 0.26 / not taken | 0.65 (fs_hot_low, 1.0 V) |
+| nfet_01v8 W=6 L=2 | 0.65 / 0.59 / not taken | 0.48 / 0.26 / not taken | 0.65 (fs_hot_low, 1.0 V) |
 | nfet_01v8 W=12 L=2 | 0.60 / 0.54 / 0.51 | 0.45 / 0.11 / 0.17 | 0.59 (ff_rc_high, 1.0 V) |
 | nfet_01v8 W=20 L=2 | 0.58 / 0.51 / 0.49 | 0.40 / 0.03 / 0.23 | 0.57 (ff_rc_high, 1.0 V) |
 | nfet_01v8_lvt W=1 L=2 | 0.72 / 0.77 / 0.74 | 0.49 / 0.76 / 0.66 | 1.04 (ff_hot_low, 1.0 V) |
@@ -59,11 +59,11 @@ would then pass through the reference diode and raise every dac current by the s
 | nfet_01v8_lvt W=9 L=2 | 0.51 / 0.47 / 0.47 | 0.24 / 0.12 / 0.28 | 0.56 (ff_rc_high, 1.0 V) |
 
 The replica removes the lvt temperature drift from the terminals, but every XMCS also puts the slow
-corner (ss, -40 C) 0.06 to 0.10 V above the fast corner (ff, 85 C), where the ladder wants it about
+corner (ss, -40 C) 0.04 to 0.09 V above the fast corner (ff, 85 C), where the ladder wants it about
 0.12 V below. The lvt diodes in strong inversion rise by about 0.7 mV/K, close to what the ladder
-wants, but their gate voltage is higher at ss than at ff by about as much again. The fs_hot_low corner
-sits 0.06 to 0.08 V above ff_hot_low with every stack, because XMP2 leaves saturation there with VCL
-near 1.2 to 1.3 V on a 1.7 V supply. None of the stacks meets the three locked corners together.
+wants, but their gate voltage is also 0.07 V higher at ss than at ff at the same temperature. The
+terminals at fs_hot_low sit 0.06 to 0.08 V above those at ff_hot_low with every stack. XMP2, a slow
+pfet there with VCL at 1.2 to 1.3 V on a 1.7 V supply, is the likely cause but was not checked. None of the stacks meets the three locked corners together.
 
 A working level needs a rise of about 1 mV/K with no process term, such as a reference made from the
 ladder units themselves, and a crossed-corner row that holds the accumulator nodes where the
