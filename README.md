@@ -90,52 +90,77 @@ Each analog block is one hand-written SPICE subcircuit in circuits/, with the re
 
 | Block | File | Contents |
 |---|---|---|
-| bias | circuits/bias.sp | NMOS mirror fed by IREF, ladder gate reference from a replica unit, cascode and steering biases |
+| bias | circuits/bias.sp | NMOS mirror fed by IREF, ladder gate reference and replica ladder, cascode and steering biases |
 | th | circuits/th.sp | cascoded switched-current track-and-hold with its gate dummy, input steered to a replica load in hold |
-| ladder | circuits/ladder.sp | MOS R-2R current divider of unit nfet_01v8 devices, each its own instance |
-| steer | circuits/steer.sp | two switched low-threshold cascodes, make-before-break |
-| dac | circuits/dac.sp | P and N ladders, their reference sinks, 14 steering cells and the terminations |
-| comparator | circuits/comparator.sp | a self-cascoded current memory and an inverter-feedback stage on each node, the output exchange, a differential stage on the two stage outputs, a regenerative latch and an SR latch |
+| ladder | circuits/ladder.sp | MOS R-2R current divider, every device one W=4 L=13 nfet_01v8 unit, two in series per leg |
+| steer | circuits/steer.sp | two switched low-threshold cascodes of unit fingers, make-before-break |
+| dac | circuits/dac.sp, layout/dac.tcl | P and N ladders, their reference sinks, 14 steering cells, the terminations and the dump diode, drawn in Magic |
+| comparator | circuits/comparator.sp | a self-cascoded current memory and an inverter-feedback stage on each node, the output exchange, a differential stage read by a matched pfet stage, a regenerative latch and an SR latch |
 | clkgen | circuits/clkgen.sp | comparator phases and CLK_SAR, delayed by a current-starved inverter chain |
 | top level | circuits/inscad.sp | the analog blocks wired together, with wire estimates |
 | sar | rtl/inscad_sar.sv | SAR conversion control in SystemVerilog |
+
+The dac is the drawn core. layout/dac.tcl places the kit's Magic device generators: the P and N ladder units
+interleaved unit by unit in a common-centroid row with a dummy unit at each end, the two reference sinks
+interdigitated, each steering cell beside its leg in its own isolated p-well in deep n-well, shielded accumulator
+tracks and a guard ring. `make layout` builds it into build/layout/dac.gds (829.6 by 99.8 um), and
+doc/dac_layout.png is drawn from it by `make picture`.
+
+![dac layout](doc/dac_layout.png)
 
 ## Using it
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
     make          # builds the logic and converts five inputs on transistors at the typical corner
-    make test     # unit tests, the SAR logic testbench, and every sign-off configuration
+    make test     # unit tests, the SAR logic testbench, the drawn dac, and every sign-off configuration
+    make crossed  # each block's shortest bench at the crossed corners, outside CI
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3, the sky130A
-PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, netgen,
+KLayout, Python 3, the sky130A PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list
 of open items that CI prints.
 
 ## Verification
 
 The transistor benches are plain ngspice decks in benches/, run by `signoff run signoff/inscad.toml` at the
-typical, slow and fast corners of the locked limits. The SAR logic runs in Icarus inside ngspice through d_cosim,
-bridged with 1 ns edges into the transistor drivers of the track-and-holds and steering cells. The supply bench
-runs the logic as kit standard cells synthesized by Yosys from the same RTL. The input and reference pins are fed
-from current sources with 100 MOhm and 1 pF in parallel, and CLK has 1 ns edges through 100 Ohm.
+typical, slow and fast corners of the locked limits, with the dac simulated from its extracted layout. The SAR
+logic runs in Icarus inside ngspice through d_cosim, bridged with 1 ns edges into the transistor drivers of the
+track-and-holds and steering cells. The supply bench runs the logic as kit standard cells synthesized by Yosys from
+the same RTL. The input and reference pins are fed from current sources with 100 MOhm and 1 pF in parallel, and
+CLK has 1 ns edges through 100 Ohm.
 
 | Bench | What it does |
 |---|---|
 | convert | five conversions at the centres of codes 3, 65, 128, 190 and 252, common mode 20 uA |
 | cmsweep | five conversions at zero difference, common mode 10 to 30 uA |
-| comparator | decisions at -9.96 uA, +40 nA and -19.8 uA, then the mirror image, through the track-and-holds and the dac |
-| supply | three conversions with both inputs at 30 uA, logic as standard cells |
+| comparator | decisions at -9.96 uA, +40 nA and -19.8 uA, then the mirror image, through the track-and-holds and the dac; also how long the latch inputs hold after the strobe and how long the latch takes to decide |
+| comparator_threshold | the decision threshold by bisection through the track-and-holds and the dac, referred to the node currents, at 10 and 40 uA nodes |
+| comparator_loop | loop gain of an inverter-feedback stage with a follower conducting, opened at the inverter gate |
+| memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates |
+| supply | one conversion with both inputs at 30 uA after one warm-up conversion, logic as standard cells |
 | startup | a 10 us supply ramp, reset release, and the first conversion at the centre of code 190 |
 | th_loop | loop gain of the track-and-hold in track, opened at the input switch, at 10 and 30 uA |
-| comparator_noise | .noise estimate of the held memory noise and the compare phase, at 10 and 40 uA nodes |
+| dac_dnl | the 14 leg currents of the dac at DC, and the DNL and INL that they give with an ideal comparator |
+| comparator_noise | .noise estimate of the held memory noise and the compare phase, and the converter's input-referred estimate with both track-and-holds |
 | logic_reset | the SAR logic in Icarus, counting unknown output bits after reset |
 
-The measurements that the project writes (codes, resolve time, phase margin, noise) live in tools/ and have unit
-tests in tests/. Two planted faults in tests/faults/ are applied by signoff to a copy of the project: one swaps the P
-and N steering enables at the dac and must fail function_tt, the other leaves DONE out of the SAR's reset and must
-fail logic_reset. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev and review_followers are listed
-in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run` does not run them.
+The drawn dac has its own configuration, signoff/dac.toml: zero DRC errors in KLayout's deck and Magic's full
+rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at every corner on the extracted netlist.
+Magic extracts every steering-cascode finger as its own device, 645 in all, which made the converter benches
+several times slower. `make extract` therefore writes each group of parallel, equal fingers as one device with m
+and mult (tools/merge_fingers.py, with tests), keeping every wiring capacitor, and signoff checks that netlist
+against the schematic before it simulates it.
+
+The measurements that the project writes (codes, resolve time, latch margins, phase margin, noise, dac linearity,
+the finger merge and the layout picture) live in tools/ and have unit tests in tests/. Three planted faults in
+tests/faults/ are applied by signoff to a copy of the project: one swaps the P and N steering enables at the dac and
+must fail function_tt, one leaves DONE out of the SAR's reset and must fail logic_reset, and one draws the dump
+pull-up gate of every steering cell on the wrong enable and must fail the dac's LVS. The design benches th_hold,
+dac_legs, comparator_dev, clkgen_dev, review_followers and headroom are listed in signoff/inscad.toml for
+`signoff sim`, but no row uses them, so `signoff run` does not run them. The headroom bench reads every stack
+margin at the lowest node voltage of a conversion at a common mode of 30 uA, and runs with --schematic because it
+reads device parameters.
 
 ## Where the circuits depart from the plan
 
@@ -150,13 +175,21 @@ in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run`
 - The track-and-hold has a second, low-threshold cascode between its memory cascode and the output switch, which
   keeps the memory's drain still between track and hold. Its gate dummy is 0.42 of the switch, because only about
   40 % of the switch charge reaches the memory gate.
-- The reference sinks run at the edge of their linear region for matching per area, and the bias diode is cascoded
-  by a full replica ladder so that its drain matches node A. The ladder legs are trimmed section by section, from
-  7.18 to 7.705 um against 8 um series units, because equal units put 51.3 % of each node's current into its leg in
-  the kit's models. The trim is exact at the typical corner only.
+- The reference sinks run below saturation for matching per area, and the bias diode's drain is held at node A by
+  a full replica ladder. Every ladder device is one W=4 L=13 unit, two in series per leg, because the kit's models
+  divide correctly over corners only with the leg terminals held 0.45 to 0.60 V above node A, where the deep legs
+  are just saturated. The steering cascodes are fingers of one W=0.5 L=1 device, 64 for leg 1 down to 1 for leg 7,
+  so every terminal sits at the same voltage, and the dump cascodes drain into a diode-connected pfet near the
+  accumulator level, so a terminal does not move when its leg is steered.
+- The comparator's differential stage is read by an lvt pfet stage matched to its mirror diode, whose sink copies a
+  second matched pfet on the other output, so the read-out trips where the pair rests at balance at every corner.
+  The compare phase ends on a second detector of the sample ramp, 1.3 to 2.5 ns after the strobe and about 2 ns
+  before the sample phase, after the latch has decided.
+- VCN is driven from about 12 kOhm into 3.6 pF, because both track-and-holds kick it at each mode change.
 
 ## Documents
 
-The plan's design review, with the case that each finding showed and the bench that covers it, is in
-doc/design_review.rst. Every design failure met while the blocks were built has a short note in doc/failures/ with
-its cause and fix. The datasheet is not written yet and stands in signoff/pending.
+The plan's design review and the review of the first-cut converter, with the case that each finding showed and the
+bench that covers it, are in doc/design_review.rst. The crossed-corner runs are in doc/crossed_corners.rst. Every
+design failure met while the blocks were built has a short note in doc/failures/ with its cause and fix. The
+datasheet is not written yet and stands in signoff/pending.
