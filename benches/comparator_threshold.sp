@@ -57,16 +57,18 @@ RENN7 0 EN_N7 100
 .control
 set num_threads=1
 
-* Bisection of I(INP) - I(INN) over -16 to +16 nA, five decisions to a 1 nA bracket.
+* Bisection of I(INP) - I(INN) over -256 to +256 nA, nine decisions to a 1 nA bracket.
+* The wide pin range is needed at 40 uA, where the nodes see about 0.75 of the pin difference and
+* the track-and-hold and leg 1 mismatch shifts them by up to about 60 nA.
 * The threshold is referred to the comparator's nodes, as the difference of the currents that the
 * held track-and-holds and leg 1 sink from them, so the track-and-hold and ladder imbalances stay
 * out of it. The pin difference at the flip is printed beside it.
 * A decision ends at the strobe 400 ns + 400 ns * k and is read 15 ns later.
-let low = -16
-let high = 16
+let low = -256
+let high = 256
 let low_node = 0
 let high_node = 0
-let steps = 5
+let steps = 9
 let step = 0
 let max_step = 1n
 let difference = 0
@@ -109,12 +111,12 @@ dowhile step < steps
 end
 
 * A bracket that still touches the range end holds no threshold
-if low le -16
-  echo "comparator_threshold: no decision of 0 above -16 nA"
+if low le -256
+  echo "comparator_threshold: no decision of 0 above -256 nA"
   let failed = 1
 end
-if high ge 16
-  echo "comparator_threshold: no decision of 1 below +16 nA"
+if high ge 256
+  echo "comparator_threshold: no decision of 1 below +256 nA"
   let failed = 1
 end
 * memory part of the last decision's threshold, from the held currents 30 ns into its compare phase
