@@ -2,9 +2,12 @@ Comparator threshold spread from the memories
 =============================================
 
 This failure is open. The nominal threshold is -0.5 nA (comparator_threshold, typical corner),
-but the mismatch run at the typical corner still gives thresholds beyond the limit of 10 nA
-either way. The bench prints the memory part of the threshold (memory_offset_na), half the
-difference of the two memories' errors against their node currents.
+but in the 30-sample mismatch run at the typical corner 8 of 30 thresholds lie beyond the limit
+of 10 nA either way with 10 uA nodes (-31.7 to +22.5 nA, 11.8 nA rms) and 18 of 30 with 40 uA
+nodes (-61.2 to +41.7 nA, 24.4 nA rms). The bench prints the memory part of the threshold
+(memory_offset_na), half the difference of the two memories' errors against their node
+currents, and it spreads by 9.3 nA rms at 10 uA and 22.3 nA at 40 uA, so the memories set
+most of the threshold.
 
 Cause
 -----
