@@ -46,18 +46,16 @@ Cw_C C VSS 15f
 XMPA XPM GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * three times the top device's W/L keeps it in triode, so the pair acts as a self-cascode
 XMPB DP GP XPM VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58
-* hold capacitor, twice the capacitance of a 15 um square for less kT/C and injected step
-* a 30 um square learns too slowly in the sample phase
-XCGP GP VDD sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-* gate switch, minimum length to cut its channel charge and so the charge mismatch
-* lvt nfet four times wide, because it carries the gate alone at the slow corner with 10 uA (0.98 V)
-XMGPN GP S DP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* standard pfet for its lower threshold mismatch, conducts at the tt and fast gate levels
-XMGPP GP SB DP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold capacitor sets the kT/C noise against the 70 ns settling
+XCGP GP VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+* gate switch, lvt transmission gate because the gate sits near 0.9 V
+XMGPN GP S DP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice the nfet for a balanced on-resistance of about 10 kOhm
+XMGPP GP SB DP VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy, half of each switch device, takes back the channel charge
-XMDPN GP SB GP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDPN GP SB GP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * half of XMGPP
-XMDPP GP S GP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPP GP S GP VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_XPM XPM VSS 5f
 Cw_GP GP VSS 5f
 Cw_DP DP VSS 10f
@@ -68,15 +66,15 @@ XMNA XNM GN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48
 * same as XMPB
 XMNB DN GN XNM VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * same as XCGP
-XCGN GN VDD sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCGN GN VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * same as XMGPN
-XMGNN GN S DN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGNN GN S DN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as XMGPP
-XMGNP GN SB DN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGNP GN SB DN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as XMDPN
-XMDNN GN SB GN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDNN GN SB GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * same as XMDPP
-XMDNP GN S GN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDNP GN S GN VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_XNM XNM VSS 5f
 Cw_GN GN VSS 5f
 Cw_DN DN VSS 10f

@@ -2,7 +2,8 @@ Comparator threshold spread from the memories
 =============================================
 
 This failure is open. The nominal threshold is -0.5 nA (comparator_threshold, typical corner),
-but in the 30-sample mismatch run at the typical corner 8 of 30 thresholds lie beyond the limit
+but in a 30-sample mismatch run at the typical corner, made with attempt 3 below, 8 of 30
+thresholds lie beyond the limit
 of 10 nA either way with 10 uA nodes (-31.7 to +22.5 nA, 11.8 nA rms) and 18 of 30 with 40 uA
 nodes (-61.2 to +41.7 nA, 24.4 nA rms). The bench prints the memory part of the threshold
 (memory_offset_na), half the difference of the two memories' errors against their node
@@ -52,8 +53,10 @@ comparator_dev prints (23.7 nA at tt and 59.1 nA at slow before these attempts).
    at tt and 10.2 MHz (22.1 before) at slow. With an lvt nfet of W=2 the slow corner kept only
    47.9 degrees at 7.6 MHz. In eight samples the memory part spreads by 8.6 nA rms at 10 uA and
    16.5 nA at 40 uA, and the thresholds at 10 uA are -4.8, 0.0, +13.2, +4.3, +4.4, -7.1 and
-   -4.7 nA, with one beyond +16 nA. The learning error is 41.4 nA at tt and 68.9 nA at slow.
-   This design is kept for its lower noise (see the comparator noise budget).
+   -4.7 nA, with one beyond +16 nA, and 8 of 30 samples miss at 10 uA and 18 of 30 at 40 uA.
+   The learning error is 41.4 nA at tt and 68.9 nA at slow.
+   It lowers the noise (see the comparator noise budget), but it was not kept, because it
+   nearly doubles the learning error at tt and the converter benches were not run with it.
 4. Attempt 3 with the memory's lower device at W=144 L=1 (the same W/L, four times the area),
    which halves its output conductance (1.2 uS at 10 uA, 2.7 uS at 40 uA) and its
    source-gate mismatch, with 15 by 15 um hold capacitors. The memory part falls to 5.6 nA

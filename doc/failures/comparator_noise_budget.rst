@@ -2,12 +2,12 @@ Comparator noise budget
 =======================
 
 This failure is open. The comparator noise estimate (comparator_noise, typical corner) reads
-13.4 nA rms at 40 uA nodes against a budget of 10 nA, with the 21 by 21 um hold capacitors of
-attempt 4 below. Before them it read 17.2 nA at 40 uA and 7.1 nA at 10 uA. The figure is an
+17.2 nA rms at 40 uA nodes and 7.1 nA at 10 uA against a budget of 10 nA. Attempt 4 below
+brought it to 13.4 nA but was not kept. The figure is an
 estimate from .noise, because ngspice has no periodic noise analysis: the noise held on each
 memory gate in the learning state, times the memory's gm, plus the compare-phase noise referred
 to the input difference and weighted by the 100 ns integration. At 40 uA the held part is
-12.9 nA and the compare part 3.8 nA, so the memory's sampled noise sets the figure.
+16.9 nA and the compare part 3.2 nA, so the memory's sampled noise sets the figure.
 
 Each attempt was run with comparator_noise at the typical corner and 40 uA.
 
@@ -23,7 +23,8 @@ Each attempt was run with comparator_noise at the typical corner and 40 uA.
    nfet W=4). The estimate is 13.4 nA (held part 12.9 nA) and 5.7 nA at 10 uA, and 13.6 and
    14.0 nA at 40 uA at the slow and fast corners. The memory loop
    keeps at least 57.2 degrees (slow, 10 uA), and the learning error in comparator_dev rises
-   from 23.7 to 41.4 nA at tt and from 59.1 to 68.9 nA at slow. This design is kept.
+   from 23.7 to 41.4 nA at tt and from 59.1 to 68.9 nA at slow. It was not kept, because of the
+   learning error, and the converter benches were not run with it.
 5. The memory's lower device at W=144 L=1 with 15 by 15 um hold capacitors. Its gate adds
    capacitance, but the estimate stays at 16.4 nA (held part 16.0 nA), because the gm at 40 uA
    is unchanged (341 uS). Not kept.
