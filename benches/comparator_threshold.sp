@@ -51,7 +51,6 @@ RENN7 0 EN_N7 100
 
 .save v(VDD) v(CMP) v(stim_p) v(stim_n)
 + @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcomparator.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcomparator.xmnb.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
@@ -61,8 +60,10 @@ set num_threads=1
 * The wide pin range is needed at 40 uA, where the nodes see about 0.75 of the pin difference and
 * the track-and-hold and leg 1 mismatch shifts them by up to about 60 nA.
 * The threshold is referred to the comparator's nodes, as the difference of the currents that the
-* held track-and-holds and leg 1 sink from them, so the track-and-hold and ladder imbalances stay
-* out of it. The pin difference at the flip is printed beside it.
+* held track-and-holds sink from them, so the track-and-hold imbalance stays out of it. The dac is
+* simulated from its extraction, whose devices carry no schematic names, so the difference of the two
+* leg 1 currents at 40 uA stays in: without mismatch the two legs agree within 0.1 nA (dac_dnl). The
+* pin difference at the flip is printed beside it.
 * A decision ends at the strobe 400 ns + 400 ns * k and is read 15 ns later.
 let low = -256
 let high = 256
@@ -86,8 +87,8 @@ dowhile step < steps
     echo "comparator_threshold: CMP at $&decided V is not a logic level at $&stopped_ns ns"
     let failed = 1
   end
-  let sink_p = @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
-  let sink_n = @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[id]
+  let sink_p = @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[id]
+  let sink_n = @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[id]
   let node_difference = (sink_p[points - 1] - sink_n[points - 1]) * 1e9
   if decided gt vhalf
     let high = difference
