@@ -91,8 +91,8 @@ Results
      - met
    * - Comparator
      - comparator_threshold, within 10 nA
-     - THRESHOLD_CROSSED
-     - THRESHOLD_VERDICT
+     - -0.50 to +0.50 nA at 10 and 40 uA nodes, the 1 nA bracket of the search
+     - met
    * - Bias and dac
      - dac_dnl, at most 0.25 LSB
      - with the accumulator nodes at 1.0 and 1.2 V: fs_hot_low 0.80 and 0.73, ff_hot_low 0.70 and 0.57,

@@ -147,7 +147,10 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        series per leg, one as the series element. The steering cascodes are fingers of one size, 64 for leg 1
        down to 1 for leg 7, so every leg terminal sits at the same voltage, and the dump cascodes drain into a
        diode pfet near the accumulator level, so a terminal does not move when its leg is steered. The DC DNL is
-       DAC_DC_FIGURES. MISMATCH_TEXT
+       0.075, 0.083 and 0.081 LSB at slow, tt and fast on the schematic and 0.074 to 0.082 LSB on the extracted layout. The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66
+       and 0.68 LSB against 0.25, set by the single-finger cascodes of legs 4 to 7. Four attempts are recorded
+       with it in signoff/pending. The division also misses at the low-supply hot crossed corners, where VCL
+       rises (doc/crossed_corners.rst).
      - dac_dnl at every corner, schematic and extracted (signoff/dac.toml); dac_dnl_mismatch; the headroom
        bench
    * - D2
@@ -155,18 +158,29 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        inverter that read it tripped near mid-supply, so every decision leaned toward 0 (threshold between 10
        and 40 nA at fast with 10 uA nodes).
      - serious
-     - D2_FIX
+     - The pair's output is read by an lvt pfet stage matched to the mirror diode, whose sink copies a second
+       matched pfet on the other output, so the stage trips where the pair rests at balance at every corner.
+       The threshold bench finds -0.5 to +0.6 nA at tt, slow and fast and at the eight crossed corners. Under
+       mismatch the threshold spreads past 10 nA, from the memories' output conductance, and that row stays in
+       signoff/pending with six attempts.
      - comparator_threshold at every corner with 10 and 40 uA nodes; comparator_threshold_mismatch; cm_shift
    * - D3
      - The end of the compare phase could pull the latch inputs while a near-balanced latch was still deciding.
      - serious until measured
-     - D3_FIX
+     - The compare phase now ends on a second, high-trip detector of the sample ramp, 1.3 to 2.5 ns after the
+       strobe and about 2 ns before the sample phase. The comparator bench prints how long the latch inputs hold
+       after the strobe (1.6 to 2.8 ns) against how long the latch takes to decide (0.15 to 0.37 ns).
      - comparator bench prints latch_hold_ns and latch_decide_ns at every corner
    * - D4
      - The noise estimates left out the track-and-holds' held noise, and the comparator missed its own 10 nA
        budget.
      - moderate
-     - D4_FIX
+     - Three attempts on the comparator's budget are recorded (hold capacitors of 21 and 30 um, and
+       minimum-length switches); the best that still learns in time reads 13.3 nA, so the row stays in
+       signoff/pending at 17.2 nA. The noise bench now also samples a track-and-hold's memory in track (15.9
+       nA held at 30 uA, tt) and prints the converter's input-referred estimate, both track-and-holds and the
+       comparator: 28.6 nA rms at 40 uA nodes at tt. It is an estimate from .noise, because ngspice has no
+       periodic noise analysis.
      - comparator_noise (own row); converter_noise_na printed by the same bench
    * - D5
      - The stack margins were read at one instant in a sample phase with a 30 uA node, not at the lowest node
