@@ -64,11 +64,20 @@ unit: build/logic/sar_tb.vvp
 	vvp -n build/logic/sar_tb.vvp | tee build/logic/sar_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/sar_tb.log
 
+# Run every configuration at once, each into its own log, and fail if any of them failed
 signoff: logic cells layout extract
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; jobs=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	  jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config:"; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
