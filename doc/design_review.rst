@@ -147,8 +147,8 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        series per leg, one as the series element. The steering cascodes are fingers of one size, 64 for leg 1
        down to 1 for leg 7, so every leg terminal sits at the same voltage, and the dump cascodes drain into a
        diode pfet near the accumulator level, so a terminal does not move when its leg is steered. The DC DNL is
-       0.075, 0.083 and 0.081 LSB at slow, tt and fast on the schematic and 0.074 to 0.082 LSB on the extracted layout. The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66
-       and 0.68 LSB against 0.25, set by the single-finger cascodes of legs 4 to 7. Four attempts are recorded
+       0.075, 0.083 and 0.081 LSB at slow, tt and fast on the schematic and 0.074 to 0.082 LSB on the extracted layout (CI run of c1edf6e). The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66
+       and 0.67 LSB against 0.25 (CI run of c1edf6e), set by the single-finger cascodes of legs 4 to 7. Four attempts are recorded
        with it in signoff/pending. The division also misses at the low-supply hot crossed corners, where VCL
        rises (doc/crossed_corners.rst).
      - dac_dnl at every corner, schematic and extracted (signoff/dac.toml); dac_dnl_mismatch; the headroom
@@ -160,7 +160,8 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - serious
      - The pair's output is read by an lvt pfet stage matched to the mirror diode, whose sink copies a second
        matched pfet on the other output, so the stage trips where the pair rests at balance at every corner.
-       The threshold bench finds -0.5 to +0.6 nA at tt, slow and fast and at the eight crossed corners. Under
+       The threshold bench finds it within 0.51 nA at tt, slow and fast (CI run of c1edf6e) and at the eight
+       crossed corners. Under
        mismatch the threshold spreads past 10 nA, from the memories' output conductance, and that row stays in
        signoff/pending with six attempts.
      - comparator_threshold at every corner with 10 and 40 uA nodes; comparator_threshold_mismatch; cm_shift
@@ -169,7 +170,8 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - serious until measured
      - The compare phase now ends on a second, high-trip detector of the sample ramp, 1.3 to 2.5 ns after the
        strobe and about 2 ns before the sample phase. The comparator bench prints how long the latch inputs hold
-       after the strobe (1.6 to 2.8 ns) against how long the latch takes to decide (0.15 to 0.37 ns).
+       after the strobe (1.53 to 2.36 ns in the CI run of c1edf6e) against how long the latch takes to
+       decide (0.14 to 0.29 ns).
      - comparator bench prints latch_hold_ns and latch_decide_ns at every corner
    * - D4
      - The noise estimates left out the track-and-holds' held noise, and the comparator missed its own 10 nA
@@ -179,7 +181,7 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        minimum-length switches); the best that still learns in time reads 13.3 nA, so the row stays in
        signoff/pending at 17.2 nA. The noise bench now also samples a track-and-hold's memory in track (15.9
        nA held at 30 uA, tt) and prints the converter's input-referred estimate, both track-and-holds and the
-       comparator: 28.6 nA rms at 40 uA nodes at tt. It is an estimate from .noise, because ngspice has no
+       comparator: 28.3 to 29.0 nA rms with 40 uA nodes (CI run of c1edf6e). It is an estimate from .noise, because ngspice has no
        periodic noise analysis.
      - comparator_noise (own row); converter_noise_na printed by the same bench
    * - D5
@@ -191,7 +193,8 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        0.698 V (a dip of a few nanoseconds when the memory outputs are exchanged), and the margins are 90 mV for
        the steering cascodes, 139 mV for the track-and-hold memory and 96 mV for its cascodes. At fast the
        lowest node is 1.331 V with margins of 509, 190 and 121 mV. The reference sinks run below saturation by
-       design, with the bias diode's drain held at node A by the replica ladder.
+       design, with the bias diode's drain held at node A by the replica ladder (signoff sim of the headroom
+       bench at slow and fast with --schematic, before the comparator's last revision).
      - headroom bench, run with signoff sim at slow and fast on the schematic
    * - D6
      - VCN was driven from about 25 kOhm into 1.8 pF, and both track-and-holds kick it at once.
@@ -199,13 +202,13 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - The VCN diode now carries about 20 uA at twice the width (about 12 kOhm) into 3.6 pF. With the bias
        block and both track-and-holds on the line, the kick is at most 3 mV and the held current droops by at
        most 21 nA over the hold (fast, 30 uA, 1.6 V node), inside the 23 nA budget for level-dependent
-       injection and droop.
+       injection and droop (signoff sim of th_hold at tt, slow and fast).
      - th_hold at every corner, with the bias block driving VCN into both track-and-holds
    * - D7
      - The second track-and-hold cascode might not hold D at fast with 10 uA.
      - minor
      - Checked, no change needed: at fast with 10 uA D moves by 0.15 to 0.16 V between track and hold and the
-       held error is 1.2 to 3.9 nA for node voltages of 0.8 to 1.6 V.
+       held error is 1.2 to 3.9 nA for node voltages of 0.8 to 1.6 V (signoff sim of th_hold at fast).
      - th_hold at fast (the 1.6 V node case runs at the fast corner only)
    * - D8
      - The body-tied steering cascodes need isolated p-wells.

@@ -17,51 +17,70 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 
 ## Results
 
-The table shows every row of the locked specification limits, and the project's own noise row, as the last whole
-run measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c30b9c8 on
-2026-12-19. Earlier clean-clone runs of commits 6bd63ef and 2e1144d, with the same circuits and benches, gave the
-same figures. Every transistor figure comes from the schematic netlists with junction areas and estimated wire
-loads, at the typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C) corners. No layout is drawn yet, so no figure comes from an extracted netlist. Worst means the worst value over
-the corners and conditions that the row covers.
+The table shows every row of the locked specification limits and the project's own rows, as the last whole run
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c1edf6e on 2026-12-20,
+with an empty HOME. An earlier clean-clone run of b620285, with the same circuits and benches, gave the same
+figures. The dac is simulated from its extracted layout (Magic, capacitance only, parallel fingers merged) in
+every converter and dac bench; the bias, track-and-holds, comparator and clock generator are simulated from their
+schematic netlists with junction areas and estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow
+(ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C). Worst means the worst value over the corners and conditions that the
+row covers. No figure comes from the model yet.
 
-| Row | Limit | Measured | Worst at | Status |
-|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0 LSB | tt | met |
-| code_error | at most 1.5 LSB | 1 LSB | slow (code 128 read as 129) | met on the schematic ladder; the extracted ladder is pending |
-| cm_shift | at most 1 LSB | 0 LSB | every corner | met |
-| comparator_resolve | at most 100 ns | 24.2 ns | fast, 10 uA, 85 C | met |
-| supply_current | at most 300 uA | 174.4 uA | tt | met |
-| th_stability | at least 45 deg | 64.3 deg | slow, 30 uA | met |
-| comparator_noise (own row) | at most 10 nA | 18.4 nA | fast, 40 uA | pending: the held memory noise is over budget at 40 uA |
-| dnl | at most 0.9 LSB | not built | | pending: the model |
-| inl | at most 1.5 LSB | not built | | pending: the model |
-| dnl_stretch | at most 0.5 LSB (stretch) | not built | | pending: the model |
-| sfdr | at least 45 dB | not built | | pending: the model |
-| model_agreement | at most 1 LSB | not built | | pending: the model |
-| comparator_stability | at least 45 deg | not built | | pending: loop-gain bench |
-| memory_stability | at least 45 deg | not built | | pending: loop-gain bench |
-| startup | at most 1.5 LSB | 1 LSB | slow | met |
-| logic_bench | 0 failures | not built | | pending: bench around the model |
-| logic_reset | 0 unknown outputs | 0 | Icarus | met |
-| flow_violations | 0 | not built | | pending: OpenROAD flow script |
-| flow_setup_slack | at least 0 ns | not built | | pending: OpenROAD flow script |
-| flow_hold_slack | at least 0 ns | not built | | pending: OpenROAD flow script |
+| Row | Limit | Measured (worst) | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 1.5 LSB | 0 LSB | tt | extracted dac | met |
+| code_error | at most 1.5 LSB | 1 LSB | slow and fast | extracted dac | met |
+| cm_shift | at most 1 LSB | 1 LSB | slow | extracted dac | met |
+| comparator_resolve | at most 100 ns | 6.22 ns | slow, 40 uA, -40 C | extracted dac | met |
+| supply_current | at most 300 uA | 201.3 uA | tt | extracted dac, logic as kit cells | met |
+| th_stability | at least 45 deg | 64.3 deg | slow, 30 uA | schematic | met |
+| comparator_stability | at least 45 deg | 49.9 deg | fast, -10 uA | schematic | met |
+| memory_stability | at least 45 deg | 78.3 deg | slow, 40 uA | schematic | met |
+| startup | at most 1.5 LSB | 1 LSB | every corner | extracted dac | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
+| dnl | at most 0.9 LSB | not built | | model | pending: the model |
+| inl | at most 1.5 LSB | not built | | model | pending: the model |
+| dnl_stretch | at most 0.5 LSB (stretch) | not built | | model | pending: the model |
+| sfdr | at least 45 dB | not built | | model | pending: the model |
+| model_agreement | at most 1 LSB | not built | | model | pending: the model |
+| logic_bench | 0 failures | not built | | model | pending: bench around the model |
+| flow_violations | 0 | not built | | | pending: OpenROAD flow script |
+| flow_setup_slack | at least 0 ns | not built | | | pending: OpenROAD flow script |
+| flow_hold_slack | at least 0 ns | not built | | | pending: OpenROAD flow script |
+| dac_dnl (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
+| dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
+| dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | pending: missed after four attempts |
+| comparator_threshold (own row) | within 10 nA | -0.50 nA | tt, 10 uA | extracted dac | met |
+| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +91.3 nA | tt, 40 uA, sample 5 | extracted dac | pending: missed after six attempts |
+| comparator_noise (own row) | at most 10 nA | 17.9 nA | fast, 40 uA | schematic | pending: missed after three attempts |
 
-The convert bench, at the centres of codes 3, 65, 128, 190 and 252, read exactly those codes at tt and fast, and
-129 for 128 at slow. The cmsweep bench read 127 at every common mode from 10 to 30 uA at every corner. The
-comparator_noise row reads 7.1 to 7.6 nA with 10 uA nodes and 17.0 to 18.4 nA with 40 uA nodes. The start-up
-bench's first conversion after a 10 us supply ramp read 190, 189 and 190 at tt, slow and fast. Both planted faults
-were caught: with the P and N steering enables swapped at the dac, function_tt failed, and with DONE left out of the
-reset branch, logic_reset failed.
+The convert bench read codes 3, 65, 128, 190 and 252 exactly at tt, 2, 65, 128, 190 and 252 at slow, and 4, 65,
+128, 190 and 251 at fast. The cmsweep bench read 128 at every common mode at tt and fast, and 128, 127, 127, 127 and
+127 from 10 to 30 uA at slow. The start-up bench's first conversion read 189 for 190 at every corner. The dac's leg
+currents give a DNL of 0.074 to 0.082 LSB and an INL of 0.108 to 0.115 LSB at the three corners on the extracted
+layout. Under mismatch the worst of 30 samples is 0.60, 0.66 and 0.67 LSB at slow, tt and fast (19 to 22 samples
+of 30 over 0.25). The comparator threshold is within 0.51 nA at every corner and both node currents, and under
+mismatch it spreads from -21.0 to +35.4 nA with 10 uA nodes and from -55.0 to +91.3 nA with 40 uA nodes. The latch
+inputs hold 1.53 to 2.36 ns after the strobe before the compare phase ends, while the latch decides in 0.14 to
+0.29 ns. The comparator's own noise estimate reads 6.8 to 7.4 nA with 10 uA nodes and 16.6 to 17.9 nA with 40 uA
+nodes. The converter's input-referred noise estimate, both track-and-holds' held noise and the comparator, reads
+14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms with 40 uA nodes (0.18 LSB); it is an estimate from
+.noise, because ngspice has no periodic noise analysis.
 
-The whole of CI took 1478 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
-converter, took 311 s of transient analysis at tt in that run, where eight simulations shared the eight cores.
-Run alone on the same machine when it was idle (`signoff sim signoff/inscad.toml convert --corner tt`,
-2026-12-19), it took 214.6 s, which is about 193 s for 10 us, over the target of 3 minutes. That stands in
+The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS with 161 devices and 21
+ports matched, and signoff/dac.toml ended in SIGNOFF PASS. The three planted faults were caught: the swapped
+steering enables failed function_tt, DONE left out of reset failed logic_reset, and the dump pull-up drawn on the
+wrong enable failed the dac's LVS.
+
+The whole of CI took 1689 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
+converter with the extracted dac, took 320 s of transient analysis at tt in that run, where eight simulations
+shared the eight cores, which is about 290 s for 10 us, over the target of 3 minutes. That stands in
 signoff/pending.
 
-Only SIGNOFF PASS is signed off. That run ended in SIGNOFF OPEN, because the rows above marked pending stand in
-signoff/pending, which lists every row, cell and fault that is not built or not met yet.
+Only SIGNOFF PASS is signed off. signoff/inscad.toml ended in SIGNOFF OPEN, because the rows above marked pending
+stand in signoff/pending, which lists every row, cell and fault that is not built or not met yet, and the plan
+budgets that the blocks still miss. Each block's shortest bench was also run at eight crossed corners outside CI
+(doc/crossed_corners.rst); the dac's division misses its own row at the low-supply hot crossings and is listed.
 
 ## Transfer function
 
