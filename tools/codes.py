@@ -16,8 +16,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns=COLUMNS, axis="time"):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_fields(path):
+    """The fields of every line of a text table that is not blank; a missing or empty file fails."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -25,6 +25,12 @@ def read_table(path, columns=COLUMNS, axis="time"):
         raise MeasureError(f"cannot read {path}: {error.strerror}")
     if not lines:
         raise MeasureError(f"{path} is empty")
+    return lines
+
+
+def read_table(path, columns=COLUMNS, axis="time"):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    lines = read_fields(path)
 
     header = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0]]
     missing = [name for name in columns if name not in header]

@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+from codes import MeasureError, read_fields
+
 IREF = 20e-6
 BITS = 8
 LEGS = 7
@@ -13,19 +15,9 @@ CODES = 2 ** BITS
 COLUMNS = ["leg", "leg_p", "leg_n"]
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_legs(path):
     """Leg currents of both ladders, in amperes, from the table that dac_dnl writes."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise MeasureError(f"{path} is empty")
+    lines = read_fields(path)
 
     header = [name.lower() for name in lines[0]]
     if header != COLUMNS:
