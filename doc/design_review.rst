@@ -147,9 +147,10 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        series per leg, one as the series element. The steering cascodes are fingers of one size, 64 for leg 1
        down to 1 for leg 7, so every leg terminal sits at the same voltage, and the dump cascodes drain into a
        diode pfet near the accumulator level, so a terminal does not move when its leg is steered. The DC DNL is
-       0.075, 0.083 and 0.081 LSB at slow, tt and fast on the schematic and 0.074 to 0.082 LSB on the extracted layout (CI run of c1edf6e). The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66
-       and 0.67 LSB against 0.25 (CI run of c1edf6e), set by the single-finger cascodes of legs 4 to 7. Four attempts are recorded
-       with it in signoff/pending. The division also misses at the low-supply hot crossed corners, where VCL
+       0.075, 0.083 and 0.081 LSB at slow, tt and fast on the schematic and 0.074 to 0.082 LSB on the extracted
+       layout (CI run of c1edf6e). The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66 and
+       0.67 LSB against 0.25 (CI run of c1edf6e), set by the single-finger cascodes of legs 4 to 7. Four attempts
+       are recorded with it in signoff/pending. The division also misses at the low-supply hot crossed corners, where VCL
        rises (doc/crossed_corners.rst).
      - dac_dnl at every corner, schematic and extracted (signoff/dac.toml); dac_dnl_mismatch; the headroom
        bench
@@ -161,9 +162,8 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - The pair's output is read by an lvt pfet stage matched to the mirror diode, whose sink copies a second
        matched pfet on the other output, so the stage trips where the pair rests at balance at every corner.
        The threshold bench finds it within 0.51 nA at tt, slow and fast (CI run of c1edf6e) and at the eight
-       crossed corners. Under
-       mismatch the threshold spreads past 10 nA, from the memories' output conductance, and that row stays in
-       signoff/pending with six attempts.
+       crossed corners. Under mismatch the threshold spreads past 10 nA, from the memories' output conductance,
+       and that row stays in signoff/pending with six attempts.
      - comparator_threshold at every corner with 10 and 40 uA nodes; comparator_threshold_mismatch; cm_shift
    * - D3
      - The end of the compare phase could pull the latch inputs while a near-balanced latch was still deciding.
