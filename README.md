@@ -19,8 +19,8 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
 measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c1edf6e on 2026-12-20,
-with an empty HOME. An earlier clean-clone run of b620285, with the same circuits and benches, gave the same
-figures. The dac is simulated from its extracted layout (Magic, capacitance only, parallel fingers merged) in
+with an empty HOME. The clean-clone runs of b620285 before it and of ad25e50 after it, which changes only how the
+dac_dnl script reads its table, gave the same figures. The dac is simulated from its extracted layout (Magic, capacitance only, parallel fingers merged) in
 every converter and dac bench; the bias, track-and-holds, comparator and clock generator are simulated from their
 schematic netlists with junction areas and estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C). Worst means the worst value over the corners and conditions that the
@@ -72,7 +72,7 @@ ports matched, and signoff/dac.toml ended in SIGNOFF PASS. The three planted fau
 steering enables failed function_tt, DONE left out of reset failed logic_reset, and the dump pull-up drawn on the
 wrong enable failed the dac's LVS.
 
-The whole of CI took 1689 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
+The whole of CI took 1689 s for `make test` on 8 cores in the run of c1edf6e, and 1791 s in the run of ad25e50. The convert bench, an 11.1 us transient of the whole
 converter with the extracted dac, took 320 s of transient analysis at tt in that run, where eight simulations
 shared the eight cores, which is about 290 s for 10 us, over the target of 3 minutes. That stands in
 signoff/pending.
