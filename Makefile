@@ -12,7 +12,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
 
 .PHONY: all logic cells layout extract picture unit signoff test crossed clean
 
-all: logic cells
+all: logic cells layout extract
 	signoff sim signoff/inscad.toml convert --corner tt
 	@grep -h '^conversion' build/signoff/inscad.sim.convert/spec/convert/tt/post.log
 
