@@ -52,6 +52,8 @@ def merge(lines):
             if inside:
                 raise NetlistError("a second .subckt starts before .ends")
             inside = True
+            groups = {}
+            order = []
             out.append(line.rstrip("\n"))
             continue
         if lower.startswith(".ends"):
