@@ -58,6 +58,39 @@ def read_table(path, columns=COLUMNS, axis="time"):
     return rows
 
 
+def read_numbers(path, width):
+    """Rows of exactly width finite numbers, one row a line."""
+    rows = []
+    for number, fields in enumerate(read_fields(path), start=1):
+        if len(fields) != width:
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} is not finite")
+        rows.append(values)
+    return rows
+
+
+def read_numbered(path, first):
+    """Values of lines INDEX VALUE whose indices count up by one from first."""
+    values = []
+    for number, (index, value) in enumerate(read_numbers(path, 2)):
+        if index != first + number:
+            raise MeasureError(f"{path} line {number + 1} has index {index:g}, not {first + number}")
+        values.append(value)
+    return values
+
+
+def output_code(value, path, number):
+    """A value that must be a whole code from 0 to 255."""
+    if not value.is_integer() or not 0 <= value <= 255:
+        raise MeasureError(f"{path} line {number} holds {value:g}, not a code from 0 to 255")
+    return int(value)
+
+
 def table_path(name):
     """A table that a bench wrote, in SIGNOFF_DIR when that is set."""
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
