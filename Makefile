@@ -10,7 +10,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
             dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
 
-.PHONY: all logic cells layout extract picture unit signoff test crossed clean
+.PHONY: all logic cells layout extract picture unit signoff test crossed plots clean
 
 all: logic cells layout extract
 	signoff sim signoff/inscad.toml convert --corner tt
@@ -88,6 +88,36 @@ crossed: logic cells layout extract
 	  echo "signoff sim corners/crossed.toml $$bench"; \
 	  signoff sim corners/crossed.toml $$bench || exit 1; \
 	done
+
+# Datasheet plots from the model and transistor runs, outside CI; override the inputs to plot another run
+PLOT_PYTHON = build/plotenv/bin/python
+PLOT_RUN ?= build/signoff/inscad
+MODEL_TRANSITIONS ?= $(PLOT_RUN)/spec/linearity/tt/transitions.txt
+MODEL_SPECTRUM ?= $(PLOT_RUN)/spec/spectrum/tt/codes.txt
+MODEL_CODES ?= $(PLOT_RUN)/spec/agreement/tt/model_codes.txt
+TRANSISTOR_CODES ?= $(PLOT_RUN)/spec/convert/tt/codes.txt
+SPECTRUM_CYCLES ?= 983
+CONVERSIONS ?= 5
+PLOT_VDD ?= 1.8
+
+build/plotenv/installed:
+	rm -rf build/plotenv
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install matplotlib numpy
+	touch $@
+
+plots: build/plotenv/installed
+	@mkdir -p build/plots
+	$(PLOT_PYTHON) tools/linearity.py $(MODEL_TRANSITIONS) --table build/plots/linearity.txt
+	$(PLOT_PYTHON) tools/plot_linearity.py build/plots/linearity.txt doc/linearity.png \
+	  --title "Model DNL and INL, $(PLOT_RUN)"
+	$(PLOT_PYTHON) tools/spectrum.py $(MODEL_SPECTRUM) --cycles $(SPECTRUM_CYCLES) --table build/plots/spectrum.txt
+	$(PLOT_PYTHON) tools/plot_spectrum.py build/plots/spectrum.txt doc/spectrum.png \
+	  --title "Model output spectrum, $(SPECTRUM_CYCLES) cycles at 500 kS/s, $(PLOT_RUN)"
+	$(PLOT_PYTHON) tools/agreement.py $(TRANSISTOR_CODES) $(MODEL_CODES) --conversions $(CONVERSIONS) \
+	  --vdd $(PLOT_VDD) --points build/plots/points.txt
+	$(PLOT_PYTHON) tools/plot_transfer.py $(MODEL_TRANSITIONS) build/plots/points.txt doc/transfer.png \
+	  --title "Transfer function, model and transistors at tt, $(PLOT_RUN)"
 
 clean:
 	rm -rf build

@@ -134,6 +134,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make          # builds the logic and converts five inputs on transistors at the typical corner
     make test     # unit tests, the SAR logic testbench, the drawn dac, and every sign-off configuration
     make crossed  # each block's shortest bench at the crossed corners, outside CI
+    make plots    # the datasheet plots from a finished run, outside CI
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, netgen,
 KLayout, Python 3, the sky130A PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and
@@ -171,15 +172,23 @@ several times slower. `make extract` therefore writes each group of parallel, eq
 and mult (tools/merge_fingers.py, with tests), keeping every wiring capacitor, and signoff checks that netlist
 against the schematic before it simulates it.
 
-The measurements that the project writes (codes, resolve time, latch margins, phase margin, noise, dac linearity,
-the finger merge and the layout picture) live in tools/ and have unit tests in tests/. Three planted faults in
-tests/faults/ are applied by signoff to a copy of the project: one swaps the P and N steering enables at the dac and
-must fail function_tt, one leaves DONE out of the SAR's reset and must fail logic_reset, and one draws the dump
-pull-up gate of every steering cell on the wrong enable and must fail the dac's LVS. The design benches th_hold,
-dac_legs, comparator_dev, clkgen_dev, review_followers and headroom are listed in signoff/inscad.toml for
-`signoff sim`, but no row uses them, so `signoff run` does not run them. The headroom bench reads every stack
-margin at the lowest node voltage of a conversion at a common mode of 30 uA, and runs with --schematic because it
-reads device parameters.
+The measurements that the project writes (codes, resolve time, latch margins, phase margin, noise, dac linearity, the
+finger merge and the layout picture) live in tools/ and have unit tests in tests/. So do the measurements for the
+model benches: the converter's DNL, INL, gain and offset from its 255 code transitions (linearity.py), SFDR, SNDR and
+ENOB from a coherent sine record with its mean removed (spectrum.py), and the model's codes against the transistor
+codes of the same inputs (agreement.py). Three planted faults in tests/faults/ are applied by signoff to a copy of the
+project: one swaps the P and N steering enables at the dac and must fail function_tt, one leaves DONE out of the SAR's
+reset and must fail logic_reset, and one draws the dump pull-up gate of every steering cell on the wrong enable and
+must fail the dac's LVS. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev, review_followers and
+headroom are listed in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run` does not run
+them. The headroom bench reads every stack margin at the lowest node voltage of a conversion at a common mode of 30
+uA, and runs with --schematic because it reads device parameters.
+
+`make plots` draws the datasheet's DNL and INL, output spectrum and transfer function into doc/linearity.png,
+doc/spectrum.png and doc/transfer.png (800 by 500 pixels). It installs matplotlib and numpy into build/plotenv
+first. The inputs default to the tt runs under build/signoff/inscad, and each can be set on the command line
+(PLOT_RUN, MODEL_TRANSITIONS, MODEL_SPECTRUM, MODEL_CODES, TRANSISTOR_CODES, SPECTRUM_CYCLES). The plot titles
+name PLOT_RUN, so you should set it to the run that made the data.
 
 ## Where the circuits depart from the plan
 
