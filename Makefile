@@ -10,7 +10,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
             dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
 
-.PHONY: all logic cells layout extract picture unit signoff test crossed clean
+.PHONY: all logic model cells layout extract picture unit signoff test crossed clean
 
 all: logic cells layout extract
 	signoff sim signoff/inscad.toml convert --corner tt
@@ -19,6 +19,14 @@ all: logic cells layout extract
 logic: build/sar/inscad_sar.vvp
 
 cells: build/synth/inscad_sar_cells.sp
+
+# Real-number model benches, each run with +params=FILE
+MODEL_BENCHES = linearity sine codes
+model: $(MODEL_BENCHES:%=build/model/%_tb.vvp)
+
+build/model/%_tb.vvp: rtl/inscad_sar.sv model/inscad_model.sv model/%_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/sar/inscad_sar.vvp: rtl/inscad_sar.sv
 	@mkdir -p $(@D)

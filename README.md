@@ -24,7 +24,8 @@ dac_dnl script reads its table, gave the same figures. The dac is simulated from
 every converter and dac bench; the bias, track-and-holds, comparator and clock generator are simulated from their
 schematic netlists with junction areas and estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C). Worst means the worst value over the corners and conditions that the
-row covers. No figure comes from the model yet.
+row covers. The logic_bench row was measured with `signoff sim` outside a whole run, and no other figure comes
+from the model yet.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -43,7 +44,7 @@ row covers. No figure comes from the model yet.
 | dnl_stretch | at most 0.5 LSB (stretch) | not built | | model | pending: the model |
 | sfdr | at least 45 dB | not built | | model | pending: the model |
 | model_agreement | at most 1 LSB | not built | | model | pending: the model |
-| logic_bench | 0 failures | not built | | model | pending: bench around the model |
+| logic_bench | 0 failures | 0 | Icarus | model and RTL | met in signoff sim, not yet in a whole run |
 | flow_violations | 0 | not built | | | pending: OpenROAD flow script |
 | flow_setup_slack | at least 0 ns | not built | | | pending: OpenROAD flow script |
 | flow_hold_slack | at least 0 ns | not built | | | pending: OpenROAD flow script |
@@ -118,6 +119,7 @@ Each analog block is one hand-written SPICE subcircuit in circuits/, with the re
 | clkgen | circuits/clkgen.sp | comparator phases and CLK_SAR, delayed by a current-starved inverter chain |
 | top level | circuits/inscad.sp | the analog blocks wired together, with wire estimates |
 | sar | rtl/inscad_sar.sv | SAR conversion control in SystemVerilog |
+| model | model/inscad_model.sv | real-number model of the whole converter around the SAR RTL |
 
 The dac is the drawn core. layout/dac.tcl places the kit's Magic device generators: the P and N ladder units
 interleaved unit by unit in a common-centroid row with a dummy unit at each end, the two reference sinks
@@ -163,6 +165,7 @@ CLK has 1 ns edges through 100 Ohm.
 | dac_dnl | the 14 leg currents of the dac at DC, and the DNL and INL that they give with an ideal comparator |
 | comparator_noise | .noise estimate of the held memory noise and the compare phase, and the converter's input-referred estimate with both track-and-holds |
 | logic_reset | the SAR logic in Icarus, counting unknown output bits after reset |
+| logic | the self-checking SAR bench around the ideal model in Icarus, counting failures |
 
 The drawn dac has its own configuration, signoff/dac.toml: zero DRC errors in KLayout's deck and Magic's full
 rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at every corner on the extracted netlist.
@@ -172,14 +175,67 @@ and mult (tools/merge_fingers.py, with tests), keeping every wiring capacitor, a
 against the schematic before it simulates it.
 
 The measurements that the project writes (codes, resolve time, latch margins, phase margin, noise, dac linearity,
-the finger merge and the layout picture) live in tools/ and have unit tests in tests/. Three planted faults in
+the finger merge and the layout picture) live in tools/ and have unit tests in tests/. Four planted faults in
 tests/faults/ are applied by signoff to a copy of the project: one swaps the P and N steering enables at the dac and
-must fail function_tt, one leaves DONE out of the SAR's reset and must fail logic_reset, and one draws the dump
-pull-up gate of every steering cell on the wrong enable and must fail the dac's LVS. The design benches th_hold,
+must fail function_tt, one leaves DONE out of the SAR's reset and must fail logic_reset, one stores the SAR's
+decisions in reversed bit order and must fail logic_bench, and one draws the dump pull-up gate of every steering cell
+on the wrong enable and must fail the dac's LVS. The design benches th_hold,
 dac_legs, comparator_dev, clkgen_dev, review_followers and headroom are listed in signoff/inscad.toml for
 `signoff sim`, but no row uses them, so `signoff run` does not run them. The headroom bench reads every stack
 margin at the lowest node voltage of a conversion at a common mode of 30 uA, and runs with --schematic because it
 reads device parameters.
+
+## Model
+
+model/inscad_model.sv is a real-number model of the converter for Icarus (`iverilog -g2012`). It has the IP's
+ports, with INP, INN and IREF as real currents in amperes flowing into the pins, and it runs rtl/inscad_sar.sv
+unchanged. Each analog block is replaced by its equation:
+
+| Block | Equation |
+|---|---|
+| track-and-hold | I_h = I_in(t_s) + e_inj(I_in(t_s)) - r_droop(I_in(t_s)) (t - t_s), and the input itself while TRACK is high |
+| ladder leg k | I_k = w_k IREF on its node while its enable is high, with one set of weights for each side |
+| comparator | at every rising CLK, CMP = (I_ACCP - I_ACCN > threshold(I_cm)), with I_cm = (I_ACCP + I_ACCN) / 2 |
+| clock generator | CLK_SAR is CLK delayed by 20 ns, so the logic takes the decision strobed at the edge before |
+
+The sampling instant t_s is the fall of TRACK. With ideal parameters the model gives exactly the transfer function
+above. The model is event driven: it evaluates the nodes only at the strobes, so a linearity run of about 5,600
+conversions takes about a second.
+
+The model reads its parameters at time 0 from the file given by `+params=FILE`. A `#` starts a comment, and blank
+lines are ignored. A missing plusarg or file, an unknown keyword, a missing or repeated leg, a side other than p or
+n, a word that is not a number, a line with the wrong number of words and rows out of order all stop the run with
+`$fatal`, and vvp then exits with 1.
+
+| Line | Meaning |
+|---|---|
+| `leg p K WEIGHT`, `leg n K WEIGHT` | leg current over IREF, K = 1 to 7, all 14 legs required |
+| `threshold NODE_A THRESHOLD_A` | decision threshold in A at a node current in A, one or more rows |
+| `hold p INPUT_A ERROR_A DROOP_A_PER_S`, `hold n ...` | injection error and droop at a sampled input, one or more rows for each side |
+
+Rows are given in rising order of their first value, interpolated linearly and held constant beyond the first and
+last. A positive error raises the held current, and a positive droop makes it fall. tests/cases/model_ideal.txt
+holds the ideal parameters.
+
+`make model` compiles the three model benches into build/model/. Each runs with IREF at 20 uA and a common mode of
+20 uA, prints its progress and writes one result file:
+
+    vvp -n build/model/linearity_tb.vvp +params=tests/cases/model_ideal.txt +out=build/model/levels.txt
+    vvp -n build/model/sine_tb.vvp +params=tests/cases/model_ideal.txt +out=build/model/sine.txt
+    vvp -n build/model/codes_tb.vvp +params=tests/cases/model_ideal.txt +inputs=FILE +out=build/model/codes.txt
+
+| Bench | Stimulus | Output lines |
+|---|---|---|
+| linearity_tb | constant inputs, each of the 255 transition levels bisected between -22 and +22 uA to better than 1e-4 LSB | `K LEVEL_A`, the difference where the code goes from K - 1 to K |
+| sine_tb | I_d = A sin(2 pi f t) with A at -0.1 dBFS, moved every 10 ns, one conversion per 2 us; `+samples=` (4096) and `+cycles=` (983, 119.995 kHz) | `INDEX CODE` |
+| codes_tb | one conversion for each line `INP_A INN_A` of the input file, applied in the track cycle | `INP_A INN_A CODE` |
+
+The linearity bench searches every level on its own, so a non-monotonic model shows up as a level below the one
+before it. The logic bench, tests/logic/logic_bench.sh, runs the model with ideal parameters and checks every code
+transition from both sides, both ends of full scale and beyond with the conversion after each clamp, three equal
+codes in a row, a reset in mid-conversion, the width and spacing of DONE, no unknown DOUT or DONE after reset and
+200 random inputs. It prints the first ten failures with their inputs and then `failures = N`. tests/test_model.py
+checks the model against known answers.
 
 ## Where the circuits depart from the plan
 
