@@ -58,7 +58,9 @@ VTIMED timed 0 PWL(0 0 600n 0 601n {vdd} 800n {vdd} 801n 0 1400n 0 1401n {vdd} 1
 
 .control
 set num_threads=1
-tran 0.2n 1.83u
+* Points every 0.2 ns and a 1 ns step limit: the resolve times move by under 0.2 ns against a 0.2 ns
+* limit, in about a seventh of the time.
+tran 0.2n 1.83u 0 1n
 
 * Node excursion from the trip point at -19.8 uA and +19.8 uA
 meas tran accp_trip_minus find v(xdut.accp) at=903n

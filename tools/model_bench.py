@@ -13,8 +13,8 @@ from dac_dnl import read_legs
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IREF = 20e-6
 
-# node currents of the two threshold searches in benches/model_threshold.sp
-THRESHOLD_NODES = {"threshold_low_na": 10e-6, "threshold_high_na": 40e-6}
+# node currents of the two threshold searches of the comparator_threshold bench, in the order that it prints them
+THRESHOLD_NODES = (10e-6, 40e-6)
 
 # settings that signoff gives its own ngspice runs
 SPICEINIT = """set num_threads=1
@@ -25,6 +25,9 @@ set ngbehavior=hsa
 """
 
 SIDES = ("p", "n")
+
+# subcircuits that only the cells instantiate
+CELL_PARTS = {"ladder", "steer"}
 
 
 def environment():
@@ -41,8 +44,26 @@ def environment():
     return values
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a netlist defines."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def bench_lines(path):
+    try:
+        with open(path) as handle:
+            return [line.replace("$ROOT", ROOT) for line in handle.read().splitlines()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+
 def deck_text(bench, header, netlist):
-    """A bench deck with the run's models and cells in place of its own circuit includes."""
+    """A bench deck with the run's models and cells in place of its own copies of those cells."""
     path = os.path.join(ROOT, "benches", bench)
     try:
         with open(path) as handle:
@@ -50,13 +71,21 @@ def deck_text(bench, header, netlist):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
 
+    # Drop the includes of the cells and their parts, which the run's netlist holds; keep the top level
+    cells = subcircuits(netlist)
     text = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if include and include.group(1).startswith("../circuits/"):
-            continue
         if include:
-            line = f".include {os.path.join(ROOT, 'benches', include.group(1))}"
+            included = os.path.normpath(os.path.join(ROOT, "benches", include.group(1)))
+            inside = subcircuits(included)
+            if inside and (inside <= cells or inside <= CELL_PARTS):
+                continue
+            # Inline a bench's own pieces, because signoff's $ROOT must be filled in inside them too
+            if os.path.dirname(included) == os.path.join(ROOT, "benches"):
+                text.extend(bench_lines(included))
+                continue
+            line = f".include {included}"
         text.append(line.replace("$ROOT", ROOT))
     return "\n".join(text) + "\n"
 
@@ -76,21 +105,23 @@ def simulate(bench, folder, header, netlist):
         handle.write(log)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {bench} with status {result.returncode}; see {folder}/run.log")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    # A co-simulation that found no ports runs on with its outputs low, so it counts as an error too
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "mismatched XSPICE/co-simulator" in line]
     if errors:
         raise MeasureError(f"ngspice reported on {bench}: {errors[0]}")
     return log
 
 
-def printed(log, name, source):
-    """A figure that a deck printed as 'name = number'; it must be there exactly once."""
+def printed(log, name, count, source):
+    """The values that a deck printed as 'name = number'; there must be exactly count of them."""
     found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{source} printed {name} {len(found)} times, not once")
+    if len(found) != count:
+        raise MeasureError(f"{source} printed {name} {len(found)} times, not {count}")
     try:
-        return float(found[0])
+        return [float(value) for value in found]
     except ValueError:
-        raise MeasureError(f"{source} printed {name} as {found[0]}")
+        raise MeasureError(f"{source} printed {name} as {' '.join(found)}")
 
 
 def read_hold(path):
@@ -131,10 +162,11 @@ def block_figures(environ, work):
 
     # comparator threshold at 10 and 40 uA nodes
     folder = os.path.join(work, "threshold")
-    log = simulate("model_threshold.sp", folder, header, netlist)
+    log = simulate("comparator_threshold.sp", folder, header, netlist)
     thresholds = []
-    for name, node in THRESHOLD_NODES.items():
-        value = printed(log, name, "model_threshold") * 1e-9
+    values = printed(log, "threshold_na", len(THRESHOLD_NODES), "comparator_threshold")
+    for node, value in zip(THRESHOLD_NODES, values):
+        value *= 1e-9
         # The search at 40 uA reads the node difference without the two leg 1 currents, so add theirs.
         if node > 30e-6:
             value += ladder_p[0] - ladder_n[0]
