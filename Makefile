@@ -10,7 +10,7 @@ SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
             dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
 
-.PHONY: all logic cells layout extract picture unit signoff test crossed clean
+.PHONY: all logic cells layout extract picture flow unit signoff test crossed clean
 
 all: logic cells layout extract
 	signoff sim signoff/inscad.toml convert --corner tt
@@ -54,6 +54,10 @@ build/extracted/dac_merged.spice: build/layout/dac.gds tools/merge_fingers.py ci
 
 picture: build/layout/dac.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< doc/dac_layout.png
+
+# The SAR logic through the OpenROAD flow on sky130hd, into build/flow
+flow:
+	bash flow/run.sh
 
 build/logic/sar_tb.vvp: rtl/inscad_sar.sv tests/logic/sar_tb.sv
 	@mkdir -p $(@D)

@@ -44,9 +44,9 @@ row covers. No figure comes from the model yet.
 | sfdr | at least 45 dB | not built | | model | pending: the model |
 | model_agreement | at most 1 LSB | not built | | model | pending: the model |
 | logic_bench | 0 failures | not built | | model | pending: bench around the model |
-| flow_violations | 0 | not built | | | pending: OpenROAD flow script |
-| flow_setup_slack | at least 0 ns | not built | | | pending: OpenROAD flow script |
-| flow_hold_slack | at least 0 ns | not built | | | pending: OpenROAD flow script |
+| flow_violations | 0 | 0 | | routed logic, kit cells | met in signoff sim |
+| flow_setup_slack | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | met in signoff sim |
+| flow_hold_slack | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | met in signoff sim |
 | dac_dnl (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
 | dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
 | dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | pending: missed after four attempts |
@@ -66,6 +66,9 @@ inputs hold 1.53 to 2.36 ns after the strobe before the compare phase ends, whil
 nodes. The converter's input-referred noise estimate, both track-and-holds' held noise and the comparator, reads
 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms with 40 uA nodes (0.18 LSB); it is an estimate from
 .noise, because ngspice has no periodic noise analysis.
+
+The three flow rows were measured by `signoff sim signoff/inscad.toml flow` and have not been through a whole run
+yet. The section on the logic flow below gives their corners and constraints.
 
 The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS with 161 devices and 21
 ports matched, and signoff/dac.toml ended in SIGNOFF PASS. The three planted faults were caught: the swapped
@@ -134,9 +137,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make          # builds the logic and converts five inputs on transistors at the typical corner
     make test     # unit tests, the SAR logic testbench, the drawn dac, and every sign-off configuration
     make crossed  # each block's shortest bench at the crossed corners, outside CI
+    make flow     # the SAR logic through the OpenROAD flow on sky130hd, into build/flow
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, netgen,
-KLayout, Python 3, the sky130A PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and
+KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Python 3, the sky130A PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list
 of open items that CI prints.
 
@@ -163,6 +167,7 @@ CLK has 1 ns edges through 100 Ohm.
 | dac_dnl | the 14 leg currents of the dac at DC, and the DNL and INL that they give with an ideal comparator |
 | comparator_noise | .noise estimate of the held memory noise and the compare phase, and the converter's input-referred estimate with both track-and-holds |
 | logic_reset | the SAR logic in Icarus, counting unknown output bits after reset |
+| flow | the SAR logic through the OpenROAD flow on sky130hd, then its route violations and its slack at the slow and fast corners |
 
 The drawn dac has its own configuration, signoff/dac.toml: zero DRC errors in KLayout's deck and Magic's full
 rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at every corner on the extracted netlist.
@@ -172,7 +177,7 @@ and mult (tools/merge_fingers.py, with tests), keeping every wiring capacitor, a
 against the schematic before it simulates it.
 
 The measurements that the project writes (codes, resolve time, latch margins, phase margin, noise, dac linearity,
-the finger merge and the layout picture) live in tools/ and have unit tests in tests/. Three planted faults in
+the finger merge, the layout picture and the flow figures) live in tools/ and have unit tests in tests/. Three planted faults in
 tests/faults/ are applied by signoff to a copy of the project: one swaps the P and N steering enables at the dac and
 must fail function_tt, one leaves DONE out of the SAR's reset and must fail logic_reset, and one draws the dump
 pull-up gate of every steering cell on the wrong enable and must fail the dac's LVS. The design benches th_hold,
@@ -180,6 +185,55 @@ dac_legs, comparator_dev, clkgen_dev, review_followers and headroom are listed i
 `signoff sim`, but no row uses them, so `signoff run` does not run them. The headroom bench reads every stack
 margin at the lowest node voltage of a conversion at a common mode of 30 uA, and runs with --schematic because it
 reads device parameters.
+
+## Logic flow
+
+The flow bench takes the SAR logic through the stock OpenROAD flow on sky130hd and checks that it routes with no
+violation and meets setup and hold at the slow and fast corners. `make flow` runs the same script, flow/run.sh,
+into build/flow, and under signoff it works in the bench's own folder. The script empties its flow folders, runs
+OpenROAD-flow-scripts with flow/config.mk from synthesis to the final report, and then times the routed design
+with flow/slack.tcl in one openroad session for each corner. That session loads one Liberty view and
+flow/constraint.sdc, and extracts the parasitics afresh with the kit's RC rules for that corner.
+tools/flow_figures.py then reads the reports and prints the figures.
+
+| Corner | Liberty | RC rules | Covers |
+|---|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | rules.openrcx.sky130A.max.calibre | ss, 1.7 V, -40 C |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | rules.openrcx.sky130A.min.calibre | ff, 1.9 V, 85 C |
+
+The kit has no view at 1.7 V or at 85 C, so the slow corner takes a view that is slower than the converter's slow
+corner, and the fast corner one that is faster. At 1.6 V the cells are slower at -40 C than at 100 C, and at 1.95 V
+they are faster at -40 C, so both views are the cold ones. The flow repairs the design at both
+corners (CORNERS = slow fast) with a hold margin of 0.15 ns, synthesizes with the slang front end and -noabc, uses
+OR_SEED 42, and runs on at most four cores and never more than `nproc` gives.
+
+The constraints follow the converter's timing within a cycle. The clock is CLK_SAR, which the clock generator
+delays 10 to 30 ns from CLK. Every cell and net delay is derated by 5 % (0.95 early, 1.05 late), every input is
+driven by an inv_2 and every output carries 20 fF.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 200 ns period, 0.2 ns setup and 0.05 ns hold uncertainty | CLK_SAR at 5 MHz |
+| cmp | input delay 170 ns (min) to 195 ns (max) | CMP settles within 5 ns of the CLK edge, 10 to 30 ns before CLK_SAR |
+| en_p, en_n, track | output delay 0 to 190 ns | the switches must see them within 10 ns of CLK_SAR, so the accumulators settle before CLK falls |
+| dout, done | output delay 0 to 50 ns | read on CLK up to 30 ns before the next CLK_SAR edge, with 20 ns left for the reading logic |
+| rst_n | at most 10 ns to the synchronizer, no hold check | released asynchronously into the two-flop synchronizer |
+
+The route violation count is the number of entries in the detailed router's final DRC report. It must equal the
+last count in the routing log, so an empty report reads as zero only where the log says 0, and a missing report
+fails. The setup and hold figures are the worst of the two corners, and each corner's own slack is printed too.
+
+| Figure | slow | fast | Worst |
+|---|---|---|---|
+| route_violations | | | 0 |
+| setup slack | 3.135 ns | 4.418 ns | 3.135 ns |
+| hold slack | 0.648 ns | 0.158 ns | 0.158 ns |
+
+The routed block is 78.4 by 78.4 um and holds 185 cells besides fill and taps: 37 flip-flops, 108 logic cells,
+33 port and repair buffers and 7 clock-tree cells. The worst setup path runs from CMP to a steering enable, and the
+worst hold path is the reset synchronizer's step from its first flip-flop to its second. Under signoff the flow ran
+on one core and the bench took 187 s, of which 180 s was the flow. On one, two and four cores it gave the same
+layout and figures.
 
 ## Where the circuits depart from the plan
 
