@@ -31,11 +31,12 @@ CINN INN 0 1p
 VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
 RCLK CLK_SOURCE CLK 100
 
-* Logic stand-in: a track cycle, nine decisions in hold, and the same again with leg 1 on both nodes.
-* The edges follow CLK_SAR, about 20 ns after the clock.
+* Logic stand-in: a track cycle and nine decisions in hold, twice. Leg 1 of both ladders is on in the
+* track cycles, as in the converter, and dumped in the holds. The edges follow CLK_SAR, about 20 ns after
+* the clock.
 VTRACK TRACK_SOURCE 0 PWL(0 {vdd} 220n {vdd} 221n 0 2020n 0 2021n {vdd} 2220n {vdd} 2221n 0)
 RTRACK TRACK_SOURCE TRACK 100
-VLEG1 LEG1_SOURCE 0 PWL(0 {vdd} 220n {vdd} 221n 0 2020n 0 2021n {vdd})
+VLEG1 LEG1_SOURCE 0 PWL(0 {vdd} 220n {vdd} 221n 0 2020n 0 2021n {vdd} 2220n {vdd} 2221n 0)
 RENP1 LEG1_SOURCE EN_P1 100
 RENN1 LEG1_SOURCE EN_N1 100
 RENP2 0 EN_P2 100
@@ -51,13 +52,17 @@ RENN5 0 EN_N5 100
 RENN6 0 EN_N6 100
 RENN7 0 EN_N7 100
 
-* Test current between the nodes, in nA, changed by the search at CLK_SAR of each cycle.
-* It rides on 1 uA into each node, from cascode-like 100 MOhm sources with a 5 ns edge.
+* Test current between the nodes, in nA, changed by the search at CLK_SAR of each cycle, from 100 MOhm
+* sources with a 5 ns edge. From the second track cycle on, the same sources add 10 uA to each node, which
+* makes the 40 uA nodes without a leg, whose mismatch the bench could not read.
 VTEST test_source 0 0
 RTEST test_source test 1k
 CTEST test 0 5p
-GTESTP ACCP 0 cur='1u + 0.5n * v(test)'
-GTESTN ACCN 0 cur='1u - 0.5n * v(test)'
+VCOMMON common_source 0 PWL(0 0 2020n 0 2021n 10)
+RCOMMON common_source common 1k
+CCOMMON common 0 5p
+GTESTP ACCP 0 cur='1u * v(common) + 0.5n * v(test)'
+GTESTN ACCN 0 cur='1u * v(common) - 0.5n * v(test)'
 RTESTP ACCP 0 100Meg
 RTESTN ACCN 0 100Meg
 
@@ -88,8 +93,7 @@ set num_threads=1
 * Bisection of the test current over -256 to +256 nA, nine decisions to a 1 nA bracket, once with
 * 10 uA nodes and once with 40 uA nodes. Decision k of hold h is strobed at 400 ns + 2 us * h + 200 ns * k
 * and read 15 ns later. The threshold is referred to the nodes, as the difference of the held
-* track-and-hold currents plus the test current; at 40 uA the difference of the two leg 1 currents is
-* not in it.
+* track-and-hold currents plus the test current.
 let steps = 9
 let failed = 0
 let holds = 2

@@ -41,7 +41,8 @@ XthN INN ACCN TRACK VCN VDD 0 th
 
 .control
 set num_threads=1
-tran 1n 8u
+* A 10 ns step limit in the holds: the errors move by under 1 nA against a 1 ns limit, in two thirds of the time.
+tran 1n 8u 0 10n
 
 * For each conversion the input is read just before TRACK falls at 220 ns, and the held current at
 * the first strobe (400 ns) and at the last one (2000 ns). The error is referred to the sampling

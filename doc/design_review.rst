@@ -22,8 +22,8 @@ signoff/pending.
      - serious
      - Each node has its own current memory, which learns that node's current and then feeds the other node, so no
        matched mirror is needed. Leg 1 of each ladder keeps both memories conducting in TRACK and RESET.
-     - convert (code 65 at every corner); comparator bench at icm = 10 uA, which includes the SIGN-like decision.
-       memory_stability is pending.
+     - convert (code 65 at every corner); comparator bench at icm = 10 uA, which includes the SIGN-like decision;
+       memory_loop (memory_stability)
    * - R2
      - Mirror error and reset injection exceeded the 40 nA test signal at icm = 40 uA.
      - serious
@@ -49,7 +49,7 @@ signoff/pending.
      - SFDR counted the DC bin, which alone limits it to about 42 dB.
      - serious
      - The mean is removed and the largest spur is searched in bins 1 to N/2 without the carrier.
-     - pending with the model and its spectrum bench
+     - spectrum bench (sfdr at every corner); tools/spectrum.py's test with a known DC offset
    * - R6
      - The stack under the nodes did not fit at the slow corner.
      - serious
@@ -69,13 +69,14 @@ signoff/pending.
      - The nfet follower could not hold its node in ADD1 of code 128 at the slow corner.
      - serious
      - Body-tied low-threshold followers.
-     - comparator bench prints the node excursion at +19.8 and -19.8 uA; comparator_stability is pending
+     - comparator bench prints the node excursion at +19.8 and -19.8 uA; comparator_loop (comparator_stability)
    * - R9
      - A 9 by 5.6 um unit falls in the kit's bin with twice the mismatch, and DNL at code 128 would fail.
      - serious
      - Ladder units of W = 8 um, L = 13 um, each its own instance; the reference sinks are sized from the matching
-       budget by hand. DNL and INL stay pending until the model exists.
-     - pending (dnl, inl) until the model exists
+       budget by hand. D1 later changed the unit to W = 4 um, L = 13 um with two in series in each leg.
+     - linearity bench over 30 mismatch samples with each sample's extracted leg currents (dnl, inl) and at slow
+       and fast (dnl_corners, inl_corners); dac_dnl_mismatch
    * - R10
      - The code-error budget summed to 2.03 LSB.
      - serious
@@ -90,12 +91,13 @@ signoff/pending.
      - The transfer function and the decision rule disagreed at exact transitions.
      - minor
      - DOUT = 127 + ceil(I_d / LSB).
-     - tests/logic/sar_tb.sv (every transition); tools/codes.py tests
+     - tests/logic/sar_tb.sv and the logic bench around the model (every transition from both sides);
+       tools/codes.py tests
    * - R13
      - DONE was defined two ways.
      - minor
      - DONE is high for one cycle after every conversion.
-     - tests/logic/sar_tb.sv (three equal codes in a row)
+     - tests/logic/sar_tb.sv and the logic bench (three equal codes in a row, DONE width and spacing)
    * - R14
      - The supply bench missed the logic's current.
      - minor

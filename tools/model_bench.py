@@ -163,14 +163,8 @@ def block_figures(environ, work):
     # comparator threshold at 10 and 40 uA nodes
     folder = os.path.join(work, "threshold")
     log = simulate("comparator_threshold.sp", folder, header, netlist)
-    thresholds = []
     values = printed(log, "threshold_na", len(THRESHOLD_NODES), "comparator_threshold")
-    for node, value in zip(THRESHOLD_NODES, values):
-        value *= 1e-9
-        # The search at 40 uA reads the node difference without the two leg 1 currents, so add theirs.
-        if node > 30e-6:
-            value += ladder_p[0] - ladder_n[0]
-        thresholds.append((node, value))
+    thresholds = [(node, value * 1e-9) for node, value in zip(THRESHOLD_NODES, values)]
     return ladder_p, ladder_n, hold, thresholds
 
 

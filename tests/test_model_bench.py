@@ -1,0 +1,128 @@
+"""Tests of the model bench's readers and deck writer."""
+
+import os
+import subprocess
+import tempfile
+import unittest
+
+import helpers  # noqa: F401
+import model_bench  # noqa: E402
+from codes import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HOLD_HEADER = "side input_a error_a droop_a_per_s\n"
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+class Hold(unittest.TestCase):
+    def test_rows_sorted_by_side_and_input(self):
+        print("hold table: rows come back sorted, N's after P's")
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "hold.txt", HOLD_HEADER + "n 3e-05 4e-09 0.003\np 2e-05 2e-09 -0.001\n"
+                         "n 1e-05 1e-09 0.0002\np 1e-05 5e-10 -0.002\n")
+            rows = model_bench.read_hold(path)
+        self.assertEqual([(side, current) for side, current, _, _ in rows],
+                         [("p", 1e-05), ("p", 2e-05), ("n", 1e-05), ("n", 3e-05)])
+        self.assertEqual(rows[1][2], 2e-09)
+        self.assertEqual(rows[3][3], 0.003)
+
+    def test_bad_tables_fail(self):
+        cases = {
+            "no header": "p 1e-05 1e-09 0.001\np 2e-05 1e-09 0.001\n",
+            "one row a side": HOLD_HEADER + "p 1e-05 1e-09 0.001\nn 1e-05 1e-09 0.001\n",
+            "garbled number": HOLD_HEADER + "p 1e-05 x 0.001\np 2e-05 1e-09 0.001\nn 1e-05 0 0\nn 2e-05 0 0\n",
+            "unknown side": HOLD_HEADER + "q 1e-05 0 0\np 2e-05 0 0\nn 1e-05 0 0\nn 2e-05 0 0\n",
+            "input in uA": HOLD_HEADER + "p 10 0 0\np 20 0 0\nn 10 0 0\nn 20 0 0\n",
+            "empty": "",
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                print(f"hold table: {name} fails")
+                path = write(folder, "hold.txt", text)
+                with self.assertRaises(MeasureError):
+                    model_bench.read_hold(path)
+            with self.assertRaises(MeasureError):
+                model_bench.read_hold(os.path.join(folder, "missing.txt"))
+
+
+class Printed(unittest.TestCase):
+    def test_values_in_order(self):
+        print("printed figures: two thresholds in the order printed, with signs kept")
+        log = "decision 0\nthreshold_na = -3.5\nother_na = 7\nthreshold_na = 12.25\n"
+        self.assertEqual(model_bench.printed(log, "threshold_na", 2, "bench"), [-3.5, 12.25])
+
+    def test_wrong_count_or_garbled_fails(self):
+        print("printed figures: a missing, extra or garbled value fails")
+        for log in ("threshold_na = 1\n", "threshold_na = 1\nthreshold_na = 2\nthreshold_na = 3\n",
+                    "threshold_na = 1\nthreshold_na = nope\n", ""):
+            with self.assertRaises(MeasureError):
+                model_bench.printed(log, "threshold_na", 2, "bench")
+
+
+class Deck(unittest.TestCase):
+    def test_cells_dropped_top_level_kept_and_pieces_inlined(self):
+        print("deck: cell includes dropped, top level kept, pins inlined with ROOT filled in")
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = write(folder, "cells.spice", "".join(
+                f".subckt {name} a b\n.ends {name}\n" for name in ("bias", "clkgen", "th", "dac", "comparator")))
+            text = model_bench.deck_text("agreement.sp", "/run/header.spice", netlist)
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "* Converter at six inputs for the model comparison")
+        self.assertEqual(lines[1:3], [".include /run/header.spice", f".include {netlist}"])
+        includes = [line for line in lines if line.startswith(".include")]
+        self.assertEqual(includes[2:], [f".include {os.path.join(ROOT, 'circuits', 'inscad.sp')}"])
+        self.assertNotIn("$ROOT", text)
+        self.assertIn(os.path.join(ROOT, "build", "sar", "inscad_sar.vvp"), text)
+        self.assertIn("Xdut INP INN IREF CLK", text)
+
+    def test_missing_cell_keeps_its_include(self):
+        print("deck: a cell missing from the netlist keeps its own include")
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = write(folder, "cells.spice", ".subckt bias a b\n.ends bias\n")
+            text = model_bench.deck_text("model_hold.sp", "/run/header.spice", netlist)
+        self.assertIn(f".include {os.path.join(ROOT, 'circuits', 'th.sp')}", text)
+        self.assertNotIn(os.path.join(ROOT, "circuits", "bias.sp"), text)
+
+    def test_missing_bench_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = write(folder, "cells.spice", "")
+            with self.assertRaises(MeasureError):
+                model_bench.deck_text("no_such_bench.sp", "/run/header.spice", netlist)
+
+
+class Parameters(unittest.TestCase):
+    def test_written_file_drives_the_model(self):
+        # An ideal ladder with leg 7 of the P side doubled: the transitions of odd codes below mid-scale, where
+        # only P legs are added, move by a known amount, so a swapped side or a weight off by 2 shows.
+        print("parameters: a written file runs the model, P leg 7 doubled moves code 1's transition by 1 LSB")
+        lsb = 2 * model_bench.IREF / 256
+        ladder_p = [model_bench.IREF / 2 ** leg for leg in range(1, 8)]
+        ladder_n = list(ladder_p)
+        ladder_p[6] *= 2
+        hold = [(side, current, 0.0, 0.0) for side in model_bench.SIDES for current in (10e-6, 30e-6)]
+        thresholds = [(10e-6, 0.0), (40e-6, 0.0)]
+        with tempfile.TemporaryDirectory() as folder:
+            params = os.path.join(folder, "params.txt")
+            model_bench.write_parameters(params, ladder_p, ladder_n, hold, thresholds)
+            binary = os.path.join(folder, "model.vvp")
+            sources = [os.path.join(ROOT, path) for path in
+                       ("rtl/inscad_sar.sv", "model/inscad_model.sv", "model/linearity_tb.sv")]
+            subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], check=True)
+            subprocess.run(["vvp", "-n", binary, f"+params={params}", "+out=levels.txt"], cwd=folder,
+                           check=True, capture_output=True)
+            with open(os.path.join(folder, "levels.txt")) as handle:
+                levels = {int(code): float(level) for code, level in (line.split() for line in handle)}
+        # Code 1 from 0 needs all seven P legs: its transition moves down by the extra leg 7, one LSB.
+        self.assertAlmostEqual(levels[1] / lsb, (1 - 128) - 1, places=2)
+        # Codes above mid-scale add N legs only, so transition 200 stays where it was.
+        self.assertAlmostEqual(levels[200] / lsb, 200 - 128, places=2)
+
+
+if __name__ == "__main__":
+    unittest.main()
