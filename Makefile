@@ -101,15 +101,14 @@ crossed: logic cells layout extract
 	  signoff sim corners/crossed.toml $$bench || exit 1; \
 	done
 
-# Datasheet plots from the model and transistor runs, outside CI; override the inputs to plot another run
+# Datasheet plots from a finished run, outside CI. PLOT_RUN names the run's folder, PLOT_SAMPLE the
+# linearity sample and PLOT_CORNER the spectrum corner to draw. The transfer plot runs the model on the
+# agreement bench's parameters at tt.
 PLOT_PYTHON = build/plotenv/bin/python
 PLOT_RUN ?= build/signoff/inscad
-MODEL_TRANSITIONS ?= $(PLOT_RUN)/spec/linearity/tt/transitions.txt
-MODEL_SPECTRUM ?= $(PLOT_RUN)/spec/spectrum/tt/codes.txt
-MODEL_CODES ?= $(PLOT_RUN)/spec/agreement/tt/model_codes.txt
-TRANSISTOR_CODES ?= $(PLOT_RUN)/spec/convert/tt/codes.txt
-SPECTRUM_CYCLES ?= 983
-CONVERSIONS ?= 5
+PLOT_NAME ?= $(PLOT_RUN)
+PLOT_SAMPLE ?= tt_sample_1
+PLOT_CORNER ?= slow
 PLOT_VDD ?= 1.8
 
 build/plotenv/installed:
@@ -118,18 +117,22 @@ build/plotenv/installed:
 	build/plotenv/bin/pip install matplotlib numpy
 	touch $@
 
-plots: build/plotenv/installed
+plots: build/plotenv/installed build/model/linearity_tb.vvp
 	@mkdir -p build/plots
-	$(PLOT_PYTHON) tools/linearity.py $(MODEL_TRANSITIONS) --table build/plots/linearity.txt
+	$(PLOT_PYTHON) tools/linearity.py $(PLOT_RUN)/spec/linearity/$(PLOT_SAMPLE)/transitions.txt \
+	  --table build/plots/linearity.txt
 	$(PLOT_PYTHON) tools/plot_linearity.py build/plots/linearity.txt doc/linearity.png \
-	  --title "Model DNL and INL, $(PLOT_RUN)"
-	$(PLOT_PYTHON) tools/spectrum.py $(MODEL_SPECTRUM) --cycles $(SPECTRUM_CYCLES) --table build/plots/spectrum.txt
+	  --title "Model DNL and INL, $(PLOT_SAMPLE) of $(PLOT_NAME)"
+	$(PLOT_PYTHON) tools/spectrum.py $(PLOT_RUN)/spec/spectrum/$(PLOT_CORNER)/sine_codes.txt --cycles 983 \
+	  --table build/plots/spectrum.txt
 	$(PLOT_PYTHON) tools/plot_spectrum.py build/plots/spectrum.txt doc/spectrum.png \
-	  --title "Model output spectrum, $(SPECTRUM_CYCLES) cycles at 500 kS/s, $(PLOT_RUN)"
-	$(PLOT_PYTHON) tools/agreement.py $(TRANSISTOR_CODES) $(MODEL_CODES) --conversions $(CONVERSIONS) \
-	  --vdd $(PLOT_VDD) --points build/plots/points.txt
-	$(PLOT_PYTHON) tools/plot_transfer.py $(MODEL_TRANSITIONS) build/plots/points.txt doc/transfer.png \
-	  --title "Transfer function, model and transistors at tt, $(PLOT_RUN)"
+	  --title "Model output spectrum at $(PLOT_CORNER), 983 cycles in 4096 samples, $(PLOT_NAME)"
+	cd build/plots && vvp -n ../model/linearity_tb.vvp \
+	  +params=$(abspath $(PLOT_RUN))/spec/agreement/tt/params.txt +out=transitions_tt.txt > model_tt.log
+	$(PLOT_PYTHON) tools/agreement.py $(PLOT_RUN)/spec/agreement/tt/transistors/codes.txt \
+	  $(PLOT_RUN)/spec/agreement/tt/model_codes.txt --conversions 6 --vdd $(PLOT_VDD) --points build/plots/points.txt
+	$(PLOT_PYTHON) tools/plot_transfer.py build/plots/transitions_tt.txt build/plots/points.txt doc/transfer.png \
+	  --title "Transfer function at tt, model line and transistor points, $(PLOT_NAME)"
 
 clean:
 	rm -rf build
