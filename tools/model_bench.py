@@ -253,6 +253,9 @@ def main(argv=None):
         report_parameters(*figures)
         write_parameters(os.path.join(work, "params.txt"), *figures)
         if arguments.bench == "linearity":
+            # The thresholds of this sample are figures too, for the comparator's mismatch row
+            for _, value in figures[3]:
+                print(f"threshold_na = {value * 1e9:.4f}")
             linearity(work)
         elif arguments.bench == "spectrum":
             spectrum(work)
