@@ -161,7 +161,7 @@ CLK has 1 ns edges through 100 Ohm.
 | convert | five conversions at the centres of codes 3, 65, 128, 190 and 252, common mode 20 uA |
 | cmsweep | five conversions at zero difference, common mode 10 to 30 uA |
 | comparator | decisions at -9.96 uA, +40 nA and -19.8 uA, then the mirror image, through the track-and-holds and the dac; also how long the latch inputs hold after the strobe and how long the latch takes to decide |
-| comparator_threshold | the decision threshold by bisection through the track-and-holds and the dac, referred to the node currents, at 10 and 40 uA nodes |
+| comparator_threshold | the decision threshold, referred to the node currents, by bisecting a test current between the nodes in one hold of the track-and-holds at 10 uA nodes and in another at 40 uA |
 | comparator_loop | loop gain of an inverter-feedback stage with a follower conducting, opened at the inverter gate |
 | memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates |
 | supply | one conversion with both inputs at 30 uA after one warm-up conversion, logic as standard cells |
@@ -172,6 +172,9 @@ CLK has 1 ns edges through 100 Ohm.
 | logic_reset | the SAR logic in Icarus, counting unknown output bits after reset |
 | logic | the self-checking SAR bench around the ideal model in Icarus, counting failures |
 | flow | the SAR logic through the OpenROAD flow on sky130hd, then its route violations and its slack at the slow and fast corners |
+| linearity | model bench: the 255 transition levels of the model, DNL and endpoint INL, and the sample's comparator thresholds |
+| spectrum | model bench: 4096 conversions of a -0.1 dBFS sine of 983 cycles (119.995 kHz), SFDR with the mean removed |
+| agreement | model bench: six inputs at common modes of 12.5 to 24 uA through the transistors and through the model |
 
 The drawn dac has its own configuration, signoff/dac.toml: zero DRC errors in KLayout's deck and Magic's full
 rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at every corner on the extracted netlist.
@@ -192,11 +195,18 @@ headroom are listed in signoff/inscad.toml for `signoff sim`, but no row uses th
 them. The headroom bench reads every stack margin at the lowest node voltage of a conversion at a common mode of 30
 uA, and runs with --schematic because it reads device parameters.
 
+Each model bench is one command, tools/model_bench.py, run by signoff for every corner and sample. It writes
+three decks from benches/ around signoff's header and netlist for that corner and sample (dac_dnl for the leg
+currents of the extracted dac, model_hold for the track-and-holds' error and droop at 10, 20 and 30 uA, and
+comparator_threshold for the threshold at 10 and 40 uA nodes), writes the model's parameter file from their
+results, and runs the model in Icarus with one of its testbenches. Each block simulation draws its own mismatch
+for the blocks that it characterizes.
+
 `make plots` draws the datasheet's DNL and INL, output spectrum and transfer function into doc/linearity.png,
-doc/spectrum.png and doc/transfer.png (800 by 500 pixels). It installs matplotlib and numpy into build/plotenv
-first. The inputs default to the tt runs under build/signoff/inscad, and each can be set on the command line
-(PLOT_RUN, MODEL_TRANSITIONS, MODEL_SPECTRUM, MODEL_CODES, TRANSISTOR_CODES, SPECTRUM_CYCLES). The plot titles
-name PLOT_RUN, so you should set it to the run that made the data.
+doc/spectrum.png and doc/transfer.png (800 by 500 pixels) from the folders of a finished run. It installs matplotlib
+and numpy into build/plotenv first. PLOT_RUN names the run's folder (build/signoff/inscad by default), PLOT_NAME the
+run in the titles, PLOT_SAMPLE the linearity sample and PLOT_CORNER the spectrum corner to draw. The transfer plot
+runs the model on the agreement bench's parameters at tt and marks the transistor conversions of the same bench.
 
 ## Model
 
