@@ -1,0 +1,163 @@
+# Inscad datasheet
+
+Inscad is an 8-bit, 500 kS/s analog-to-digital converter for SKY130 at 1.8 V that digitizes the difference of two
+input currents. It is built for the load-current sense stage of a power-management chip, whose differential
+output spans plus or minus 20 uA with each input between 10 and 30 uA. The converter works in CMOS current mode by
+complementary-addition successive approximation: after a sign decision, each step halves a scaling current and
+adds the half to whichever accumulator node holds less, from 10 uA down to 156 nA. Nothing is ever subtracted. The
+analog blocks are hand-written SPICE subcircuits, the conversion control is synthesizable SystemVerilog, the
+current DAC is drawn in Magic, and a real-number SystemVerilog model stands in for the converter in your chip-level
+simulations.
+
+## Block diagram
+
+    INP ─>[th P]──────────────┐              ┌──────────── comparator ────────────┐
+                              ├── ACCP ──────┤ memory P ─┐   ┌─ memory N           │
+          [ladder P]─[steer]──┘              │ stage P ──┼─X─┼── stage N ─> latch ─>├─ CMP ─>[sar]─> DOUT[7:0], DONE
+    IREF ─>[bias]─> VBN VGL VCL VCN           │           (outputs exchanged      │         │
+          [ladder N]─[steer]──┐              │            in the compare phase)   │         ├─> EN_P[7:1], EN_N[7:1]
+                              ├── ACCN ──────┤                                    │         └─> TRACK
+    INN ─>[th N]──────────────┘              └────────────────────────────────────┘
+    CLK ─>[clkgen]─> comparator phases, CLK_SAR ─> sar
+
+| Block | Function |
+|---|---|
+| th (two) | cascoded switched-current track-and-hold with a gate dummy. It samples its input current when TRACK falls and sinks it from its accumulator node for the rest of the conversion. |
+| ladder (two) | MOS R-2R current divider of identical W=4 um, L=13 um nfet_01v8 units, two in series in each leg. Leg k carries IREF/2^k. |
+| steer (fourteen) | a pair of switched low-threshold cascodes that sends a leg either to its accumulator node or to the dump, make-before-break |
+| comparator | a current memory and an inverter-feedback stage on each node, the exchange of the memory outputs, a differential stage and a regenerative latch |
+| bias | mirror fed by IREF, with the ladder gate reference and the cascode and steering biases |
+| clkgen | comparator phases and CLK_SAR, 10 to 30 ns after CLK |
+| sar | cycle counter, decision register, steering enables, TRACK, DOUT and DONE |
+
+The ladders with their steering cells and reference sinks form the drawn dac core.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| INP, INN | current in | 10 to 30 uA flowing into the pin, pin voltage 0.5 to 0.75 V |
+| IREF | current in | 20 uA flowing into the pin, which sets the full scale |
+| CLK | in | 5 MHz, 50 % duty cycle |
+| RST_N | in | active low, asserted asynchronously and released on a clock edge |
+| DOUT[7:0] | out | offset-binary code of the last conversion |
+| DONE | out | high for one clock cycle after every conversion |
+
+The input and reference pins expect current sources of high output impedance. The characterization below feeds
+them from current sources with 100 MOhm and 1 pF in parallel, and CLK with 1 ns edges through 100 Ohm.
+
+## Transfer function
+
+With I_d = I(INP) - I(INN) and one LSB = 2 IREF / 256 (156.25 nA at IREF = 20 uA), the output is
+
+    DOUT = 127 + ceil(I_d / LSB), clamped to 0 ... 255
+
+Code c covers (c - 128) LSB < I_d <= (c - 127) LSB, so its centre lies at (c - 127.5) LSB. At I_d = 0 exactly the
+code is 127, because a decision is 1 only when ACCP carries strictly more current. Every weight is a fraction of
+IREF, so the code is ratiometric to IREF. For example, I_d = +15.1 uA gives the decisions 1 1 1 0 0 0 0 0, which
+is code 224.
+
+## Timing
+
+A conversion takes ten cycles of CLK, 2 us at 5 MHz. Decision c0 is the MSB of DOUT and c7 its LSB.
+
+| Cycle | Name | Track-and-holds | Ladder legs | Comparator | Logic at the start of the cycle |
+|---|---|---|---|---|---|
+| 0 | TRACK | both track their inputs | leg 1 of each ladder on its own node, the others dumped | idle | holds DOUT, lowers DONE |
+| 1 | SIGN | hold, sinking from ACCP and ACCN | all dumped | decides c0 | lowers TRACK |
+| 2 to 8 | ADD1 to ADD7 | hold | leg k joins its node and stays there | decides c1 to c7 | takes c(k-1) and steers leg k |
+| 9 | RESET | hold, released at the end | leg 1 of each ladder on its own node | idle | takes c7, loads DOUT and raises DONE |
+
+In cycle ADDk leg k carries IREF/2^k. If c(k-1) is 1, leg k of the N ladder joins ACCN, otherwise leg k of the P
+ladder joins ACCP. The two leg 1 currents in TRACK and RESET keep both comparator memories conducting, so the SIGN
+cycle never starts from cut-off. DONE rises with CLK_SAR in RESET and falls with CLK_SAR in the next TRACK, so you
+should read DOUT while DONE is high. After RST_N is released, the logic waits two clock edges and then starts a
+conversion with a TRACK cycle.
+
+Within each cycle the comparator works to this schedule:
+
+| Time after the CLK rise | Event |
+|---|---|
+| 0 | The latch strobes the decision of the cycle before. |
+| 3 to 5 ns | The sample phase starts. Each memory reconnects to its own node and learns its current. |
+| 10 to 30 ns | CLK_SAR rises. The logic takes CMP and updates the steering and TRACK. |
+| 100 ns | CLK falls. The memory gates are held, and after about 2 ns the memory outputs are exchanged, so each node integrates the difference. |
+| 200 ns | CLK rises, and the latch strobes. |
+
+## Performance
+
+Every figure below was measured by ⟨RUN⟩, the clean-clone CI run of the project (`bash .ci/run`) on ⟨DATE⟩. Its
+corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
+C). Rows with a sample count take fixed-seed mismatch draws at tt. The source column says what was simulated: the
+transistors with the dac extracted from its layout (Magic, capacitance only) and the other analog blocks from their
+schematics with junction areas and estimated wire loads, the schematic alone, or the real-number model with block
+figures simulated at the same corner and sample.
+
+⟨PERFORMANCE TABLE⟩
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the input-referred noise is
+an estimate from .noise. The comparator_noise bench takes the noise that each memory holds on its gate in the
+learning state, the noise of the compare phase, and the noise that each track-and-hold memory holds in track, and
+refers them all to the input difference. ⟨NOISE⟩
+
+## Model
+
+model/inscad_model.sv is the real-number model for your chip's simulations. It has the IP's ports with INP, INN and
+IREF as real currents in amperes, and it runs the same SAR logic (rtl/inscad_sar.sv) unchanged. Each analog block
+is replaced by its equation:
+
+| Block | Equation |
+|---|---|
+| track-and-hold | I_h = I_in(t_s) + e_inj(I_in(t_s)) - r_droop(I_in(t_s)) (t - t_s), with t_s the fall of TRACK |
+| ladder leg k | I_k = w_k IREF on its node while its enable is high, one set of weights for each side |
+| comparator | at every rising CLK, CMP = (I_ACCP - I_ACCN > threshold(I_cm)), with I_cm = (I_ACCP + I_ACCN) / 2 |
+| clock generator | CLK_SAR is CLK delayed by 20 ns |
+
+The model reads its parameters from the file given by `+params=FILE`: the 14 leg weights, the threshold at 10 and
+40 uA node currents, and each track-and-hold's error and droop at inputs of 10, 20 and 30 uA. The model benches
+write that file from block simulations at the corner and sample that they run, so a parameter file always belongs
+to one named run. With tests/cases/model_ideal.txt the model gives the ideal transfer function exactly.
+
+## Curves
+
+The DNL and INL of the model at the sample of the mismatch set with the worst DNL, ⟨SAMPLE⟩ of ⟨RUN⟩:
+
+![DNL and INL against code](linearity.png)
+
+The output spectrum of the model at the corner with the lowest SFDR, ⟨CORNER⟩ of ⟨RUN⟩, for a -0.1 dBFS sine of 983
+cycles in 4096 conversions (119.995 kHz at 500 kS/s):
+
+![Output spectrum](spectrum.png)
+
+The code against the input difference at tt: the model's staircase from the agreement bench's parameters, and the
+six transistor conversions of the same bench as points, from ⟨RUN⟩:
+
+![Transfer function](transfer.png)
+
+The drawn dac, 829.6 um by 99.8 um: the two ladders interleaved unit by unit with a dummy unit at each end, the
+reference sinks interdigitated, each steering cell beside its leg in an isolated p-well, and a guard ring:
+
+![dac layout](dac_layout.png)
+
+## Changes from the charge-to-digital converter
+
+Inscad carries the architecture of "A 9-b Charge-to-Digital Converter for Integrated Image Sensors" (Sections II
+and III) from charge into current. Each block of that converter is replaced as follows.
+
+| Charge-domain block | In Inscad | Reason |
+|---|---|---|
+| charge packet in a CCD well | current held by a switched-current memory | CMOS offers no CCD. A held current adds at a node without loss. |
+| pipeline of conversion blocks | one pair of accumulator nodes used for ten cycles | A charge packet can be passed along a pipeline but a current cannot, so the conversion is serial. |
+| charge splitter | MOS R-2R ladder of identical nfet_01v8 units | The ladder divides a current in binary ratios set by device matching. In the kit's models the division holds over corners only with the units in strong inversion and the leg terminals held at one voltage, which set the unit and the steering. |
+| conditional transfer gate | two-way steering switch, a pair of switched cascodes | A current always needs a path, so every leg goes either to its node or to the dump. |
+| duplicate scaling channels | one ladder for each side | Each side adds only to its own node, which keeps the comparison symmetric. |
+| cross-coupled differential charge replicators | a current memory on each node whose output is exchanged | Each memory learns its own node's current and then feeds the other node, so each node integrates the difference and the common mode cancels without a matched mirror. |
+| preamplifier and comparison stage | inverter-feedback current comparator on each node and a regenerative latch | Each node stays near its trip point, where the gain is highest. |
+| cascode charge generator | cascoded switched-current track-and-hold | The input is already a current, and the memory transistor that samples it also delivers it, so its own mismatch cancels. |
+
+## Known limits
+
+⟨LIMITS⟩
