@@ -9,16 +9,17 @@
 * supply
 VDD VDD 0 {vdd}
 
-* converter timing for TRACK, high from 20 to 220 ns of every 2 us conversion, with 1 ns edges
-VTRACK TRACK 0 PULSE(0 {vdd} 20n 1n 1n 199n 2000n)
+* Converter timing for TRACK, high for 200 ns of every 2 us conversion, with 1 ns edges. The first
+* conversion tracks from the operating point.
+VTRACK TRACK 0 PULSE({vdd} 0 220n 1n 1n 1799n 2000n)
 
-* Input pins from 100 MOhm, 1 pF sources. A first conversion at 20 uA settles the hold, then each pin
-* takes 10, 20 and 30 uA, in opposite order on the two sides. Each step falls 1 us into a hold.
-IINP 0 PINP PWL(0 20u 1.2u 20u 1.21u 10u 3.2u 10u 3.21u 20u 5.2u 20u 5.21u 30u)
+* Input pins from 100 MOhm, 1 pF sources. Each pin takes 10, 20 and 30 uA, in opposite order on the two
+* sides, and each step falls 1 us into a hold.
+IINP 0 PINP PWL(0 10u 1.2u 10u 1.21u 20u 3.2u 20u 3.21u 30u)
 RINP PINP 0 100Meg
 CINP PINP 0 1p
 VMEASP PINP INP 0
-IINN 0 PINN PWL(0 20u 1.2u 20u 1.21u 30u 3.2u 30u 3.21u 20u 5.2u 20u 5.21u 10u)
+IINN 0 PINN PWL(0 30u 1.2u 30u 1.21u 20u 3.2u 20u 3.21u 10u)
 RINN PINN 0 100Meg
 CINN PINN 0 1p
 VMEASN PINN INN 0
@@ -42,13 +43,13 @@ XthN INN ACCN TRACK VCN VDD 0 th
 .control
 set num_threads=1
 * A 10 ns step limit in the holds: the errors move by under 1 nA against a 1 ns limit, in two thirds of the time.
-tran 1n 8u 0 10n
+tran 1n 6u 0 10n
 
 * For each conversion the input is read just before TRACK falls at 220 ns, and the held current at
 * the first strobe (400 ns) and at the last one (2000 ns). The error is referred to the sampling
 * instant, so that the model's held current I_in + error - droop * (t - t_s) meets both readings.
 echo "side input_a error_a droop_a_per_s" > hold.txt
-foreach conversion 1 2 3
+foreach conversion 0 1 2
   let start = $conversion * 2u
   let sampled = start + 219n
   let first = start + 400n

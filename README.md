@@ -187,10 +187,12 @@ The measurements that the project writes (codes, resolve time, latch margins, ph
 finger merge, the layout picture and the flow figures) live in tools/ and have unit tests in tests/. So do the measurements for the
 model benches: the converter's DNL, INL, gain and offset from its 255 code transitions (linearity.py), SFDR, SNDR and
 ENOB from a coherent sine record with its mean removed (spectrum.py), and the model's codes against the transistor
-codes of the same inputs (agreement.py). Four planted faults in tests/faults/ are applied by signoff to a copy of the
-project: one swaps the P and N steering enables at the dac and must fail function_tt, one leaves DONE out of the SAR's
-reset and must fail logic_reset, one stores the SAR's decisions in reversed bit order and must fail logic_bench, and one draws the dump pull-up gate of every steering cell on the wrong enable and
-must fail the dac's LVS. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev, review_followers and
+codes of the same inputs (agreement.py). Five planted faults in tests/faults/ are applied by signoff to a copy of the
+project. One swaps the P and N steering enables at the dac and must fail function_tt. One draws leg 1's steering
+cascodes with leg 3's finger count, in the layout and the schematic alike, and must fail dnl_corners through the
+model. One leaves DONE out of the SAR's reset and must fail logic_reset, one stores the SAR's decisions in reversed
+bit order and must fail logic_bench, and one draws the dump pull-up gate of every steering cell on the wrong enable
+and must fail the dac's LVS. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev, review_followers and
 headroom are listed in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run` does not run
 them. The headroom bench reads every stack margin at the lowest node voltage of a conversion at a common mode of 30
 uA, and runs with --schematic because it reads device parameters.
@@ -339,4 +341,6 @@ layout and figures.
 The plan's design review and the review of the first-cut converter, with the case that each finding showed and the
 bench that covers it, are in doc/design_review.rst. The crossed-corner runs are in doc/crossed_corners.rst. Every
 design failure met while the blocks were built has a short note in doc/failures/ with its cause and fix. The
-datasheet is not written yet and stands in signoff/pending.
+datasheet, doc/datasheet.md, is written for the chip's designers: ports, timing, transfer function, every row with
+its figure and source, the model and its parameters, the main curves and the changes from the charge-to-digital
+converter.
