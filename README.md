@@ -18,73 +18,81 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c1edf6e on 2026-12-20,
-with an empty HOME. The clean-clone runs of b620285 before it and of ad25e50 after it, which changes only how the
-dac_dnl script reads its table, gave the same figures. The dac is simulated from its extracted layout (Magic, capacitance only, parallel fingers merged) in
-every converter and dac bench; the bias, track-and-holds, comparator and clock generator are simulated from their
-schematic netlists with junction areas and estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow
-(ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C). Worst means the worst value over the corners and conditions that the
-row covers. The logic_bench row was measured with `signoff sim` outside a whole run, and no other figure comes
-from the model yet.
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit 3e03bb6 on 2026-12-20,
+with an empty HOME, here called the CI run of 3e03bb6. In every converter and dac bench the dac is simulated from
+its extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator
+and clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run
+the real-number model with parameters that the same run simulated from those blocks at the same corner and
+sample. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C). Worst means
+the worst value over the corners, samples and conditions that the row covers.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0 LSB | tt | extracted dac | met |
-| code_error | at most 1.5 LSB | 1 LSB | slow and fast | extracted dac | met |
-| cm_shift | at most 1 LSB | 1 LSB | slow | extracted dac | met |
-| comparator_resolve | at most 100 ns | 6.22 ns | slow, 40 uA, -40 C | extracted dac | met |
-| supply_current | at most 300 uA | 201.3 uA | tt | extracted dac, logic as kit cells | met |
+| function_tt | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | met |
+| code_error | at most 1.5 LSB | 1 LSB | slow and fast | transistors, extracted dac | met |
+| cm_shift | at most 1 LSB | 1 LSB | slow | transistors, extracted dac | met |
+| comparator_resolve | at most 100 ns | 6.26 ns | slow, 10 uA, -40 C | transistors, extracted dac | met |
+| dnl (30 samples) | at most 0.9 LSB | 0.684 LSB | tt, sample 2 | model, extracted dac | met |
+| inl (30 samples) | at most 1.5 LSB | 0.648 LSB | tt, sample 12 | model, extracted dac | met |
+| dnl_stretch (30 samples) | at most 0.5 LSB (stretch) | 0.684 LSB | tt, sample 2 | model, extracted dac | missed in 4 of 30 samples; a stretch row gates nothing |
+| sfdr | at least 45 dB | 66.8 dB | fast | model, extracted dac | met |
+| supply_current | at most 300 uA | 201.3 uA | tt | transistors, extracted dac, logic as kit cells | met |
+| model_agreement | at most 1 LSB | 1 LSB | fast | model against transistors, extracted dac | met |
 | th_stability | at least 45 deg | 64.3 deg | slow, 30 uA | schematic | met |
 | comparator_stability | at least 45 deg | 49.9 deg | fast, -10 uA | schematic | met |
 | memory_stability | at least 45 deg | 78.3 deg | slow, 40 uA | schematic | met |
-| startup | at most 1.5 LSB | 1 LSB | every corner | extracted dac | met |
+| startup | at most 1.5 LSB | 1 LSB | every corner | transistors, extracted dac | met |
+| logic_bench | 0 failures | 0 | Icarus | model and RTL | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| dnl | at most 0.9 LSB | not built | | model | pending: the model |
-| inl | at most 1.5 LSB | not built | | model | pending: the model |
-| dnl_stretch | at most 0.5 LSB (stretch) | not built | | model | pending: the model |
-| sfdr | at least 45 dB | not built | | model | pending: the model |
-| model_agreement | at most 1 LSB | not built | | model | pending: the model |
-| logic_bench | 0 failures | 0 | Icarus | model and RTL | met in signoff sim, not yet in a whole run |
-| flow_violations | 0 | 0 | | routed logic, kit cells | met in signoff sim |
-| flow_setup_slack | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | met in signoff sim |
-| flow_hold_slack | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | met in signoff sim |
+| flow_violations | 0 | 0 | | routed logic, kit cells | met |
+| flow_setup_slack | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | met |
+| flow_hold_slack | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | met |
+| dnl_corners (own row) | at most 0.9 LSB | 0.112 LSB | slow | model, extracted dac | met |
+| inl_corners (own row) | at most 1.5 LSB | 0.136 LSB | slow | model, extracted dac | met |
 | dac_dnl (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
 | dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
 | dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | pending: missed after four attempts |
-| comparator_threshold (own row) | within 10 nA | -0.50 nA | tt, 10 uA | extracted dac | met |
-| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +91.3 nA | tt, 40 uA, sample 5 | extracted dac | pending: missed after six attempts |
+| comparator_threshold (own row) | within 10 nA | -0.50 nA | tt, 10 uA | transistors, extracted dac | met |
+| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +76.4 nA | tt, 40 uA, sample 5 | transistors, extracted dac | pending: missed after six attempts |
 | comparator_noise (own row) | at most 10 nA | 17.9 nA | fast, 40 uA | schematic | pending: missed after three attempts |
 
 The convert bench read codes 3, 65, 128, 190 and 252 exactly at tt, 2, 65, 128, 190 and 252 at slow, and 4, 65,
 128, 190 and 251 at fast. The cmsweep bench read 128 at every common mode at tt and fast, and 128, 127, 127, 127 and
-127 from 10 to 30 uA at slow. The start-up bench's first conversion read 189 for 190 at every corner. The dac's leg
-currents give a DNL of 0.074 to 0.082 LSB and an INL of 0.108 to 0.115 LSB at the three corners on the extracted
-layout. Under mismatch the worst of 30 samples is 0.60, 0.66 and 0.67 LSB at slow, tt and fast (19 to 22 samples
-of 30 over 0.25). The comparator threshold is within 0.51 nA at every corner and both node currents, and under
-mismatch it spreads from -21.0 to +35.4 nA with 10 uA nodes and from -55.0 to +91.3 nA with 40 uA nodes. The latch
-inputs hold 1.53 to 2.36 ns after the strobe before the compare phase ends, while the latch decides in 0.14 to
-0.29 ns. The comparator's own noise estimate reads 6.8 to 7.4 nA with 10 uA nodes and 16.6 to 17.9 nA with 40 uA
-nodes. The converter's input-referred noise estimate, both track-and-holds' held noise and the comparator, reads
-14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms with 40 uA nodes (0.18 LSB); it is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+127 from 10 to 30 uA at slow. The start-up bench's first conversion read 189 for 190 at every corner. The agreement
+bench's six inputs gave codes 8, 51, 100, 147, 195 and 244 on transistors at tt and slow, with the model equal,
+and 8, 52, 100, 147, 195 and 243 at fast, where the model read 9 for the first. The model's SFDR is 68.9, 69.0 and
+66.8 dB at tt, slow and fast, with an SNDR of 49.7 to 49.8 dB (7.97 to 7.99 bits). Without mismatch its DNL is
+0.109 to 0.112 LSB and its INL 0.119 to 0.136 LSB at slow and fast.
 
-The three flow rows were measured by `signoff sim signoff/inscad.toml flow` and have not been through a whole run
-yet. The section on the logic flow below gives their corners and constraints.
+The dac's leg currents give a DNL of 0.074 to 0.082 LSB at the three corners on the extracted layout. Under
+mismatch the worst of 30 samples is 0.60, 0.66 and 0.67 LSB at slow, tt and fast (19 to 22 samples of 30 over
+0.25). The comparator threshold is within 0.51 nA at every corner and both node currents. Under mismatch it spreads
+from -20.0 to +34.4 nA with 10 uA nodes (15 of 30 samples outside 10 nA) and from -48.9 to +76.4 nA with 40 uA
+nodes (23 of 30 outside). The model carries each sample's own thresholds, and the converter's DNL stays within the
+specification's 0.9 LSB in every sample. The latch inputs hold 1.48 to 2.26 ns after the strobe before the compare
+phase ends, while the latch decides in 0.05 to 0.28 ns. The comparator's own noise estimate reads 6.8 to 7.4 nA
+with 10 uA nodes and 16.6 to 17.9 nA with 40 uA nodes. The converter's input-referred noise estimate, both
+track-and-holds' held noise and the comparator, reads 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms
+with 40 uA nodes (0.18 LSB); it is an estimate from .noise, because ngspice has no periodic noise analysis.
 
-The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS with 161 devices and 21
-ports matched, and signoff/dac.toml ended in SIGNOFF PASS. The three planted faults were caught: the swapped
-steering enables failed function_tt, DONE left out of reset failed logic_reset, and the dump pull-up drawn on the
-wrong enable failed the dac's LVS.
+The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS in netgen, and
+signoff/dac.toml ended in SIGNOFF PASS. All five planted faults were caught: the swapped steering enables failed
+function_tt, leg 1's cascodes with leg 3's finger count failed dnl_corners, DONE left out of reset failed
+logic_reset, the decisions stored in reversed bit order failed logic_bench, and the dump pull-up drawn on the wrong
+enable failed the dac's LVS.
 
-The whole of CI took 1689 s for `make test` on 8 cores in the run of c1edf6e, and 1791 s in the run of ad25e50. The convert bench, an 11.1 us transient of the whole
-converter with the extracted dac, took 320 s of transient analysis at tt in that run, where eight simulations
-shared the eight cores, which is about 290 s for 10 us, over the target of 3 minutes. That stands in
-signoff/pending.
+The whole of CI took 1046 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
+converter with the extracted dac, took 278 s of transient analysis at tt in that run, where eight simulations
+shared the eight cores, which is about 250 s for 10 us, over the target of 3 minutes. One sample of the linearity
+bench took 33 to 34 s and one of the spectrum bench 40 s, within the target of 60 s. One sample of the agreement
+bench took 254 to 278 s, because it includes the 13.1 us transistor run of its six inputs. Both time misses stand
+in signoff/pending.
 
 Only SIGNOFF PASS is signed off. signoff/inscad.toml ended in SIGNOFF OPEN, because the rows above marked pending
-stand in signoff/pending, which lists every row, cell and fault that is not built or not met yet, and the plan
-budgets that the blocks still miss. Each block's shortest bench was also run at eight crossed corners outside CI
-(doc/crossed_corners.rst); the dac's division misses its own row at the low-supply hot crossings and is listed.
+stand in signoff/pending, which lists every row that is not met yet, each with its best figure and its recorded
+attempts, and the plan budgets that the blocks still miss. Each block's shortest bench was also run at eight
+crossed corners outside CI (doc/crossed_corners.rst); the dac's division misses its own row at the low-supply hot
+crossings and is listed.
 
 ## Transfer function
 
@@ -297,7 +305,8 @@ driven by an inv_2 and every output carries 20 fF.
 
 The route violation count is the number of entries in the detailed router's final DRC report. It must equal the
 last count in the routing log, so an empty report reads as zero only where the log says 0, and a missing report
-fails. The setup and hold figures are the worst of the two corners, and each corner's own slack is printed too.
+fails. The setup and hold figures are the worst of the two corners, and each corner's own slack is printed too. The
+table gives the CI run of 3e03bb6.
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
@@ -307,9 +316,9 @@ fails. The setup and hold figures are the worst of the two corners, and each cor
 
 The routed block is 78.4 by 78.4 um and holds 185 cells besides fill and taps: 37 flip-flops, 108 logic cells,
 33 port and repair buffers and 7 clock-tree cells. The worst setup path runs from CMP to a steering enable, and the
-worst hold path is the reset synchronizer's step from its first flip-flop to its second. Under signoff the flow ran
-on one core and the bench took 187 s, of which 180 s was the flow. On one, two and four cores it gave the same
-layout and figures.
+worst hold path is the reset synchronizer's step from its first flip-flop to its second. Under signoff the flow runs
+on one core, and in the CI run it took 165 s. Trial runs on one, two and four cores gave the same layout and
+figures.
 
 ## Where the circuits depart from the plan
 
