@@ -91,7 +91,9 @@ Results
      - met
    * - Comparator
      - comparator_threshold, within 10 nA
-     - -0.50 to +0.50 nA at 10 and 40 uA nodes, the 1 nA bracket of the search
+     - -0.50 to +0.50 nA at 10 and 40 uA nodes, the 1 nA bracket of the search, from the earlier form of the
+       bench, which bisected the pin difference with one decision a track cycle; the bench now bisects a test
+       current between the nodes within one hold and has not been run at the crossings
      - met
    * - Bias and dac
      - dac_dnl, at most 0.25 LSB
