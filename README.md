@@ -197,8 +197,7 @@ model benches: the converter's DNL, INL, gain and offset from its 255 code trans
 ENOB from a coherent sine record with its mean removed (spectrum.py), and the model's codes against the transistor
 codes of the same inputs (agreement.py). Five planted faults in tests/faults/ are applied by signoff to a copy of the
 project. One swaps the P and N steering enables at the dac and must fail function_tt. One draws leg 1's steering
-cascodes with leg 3's finger count, in the layout and the schematic alike, and must fail dnl_corners through the
-model. One leaves DONE out of the SAR's reset and must fail logic_reset, one stores the SAR's decisions in reversed
+cascodes with leg 3's finger count, in the layout and the schematic alike, and must fail dnl through the model. One leaves DONE out of the SAR's reset and must fail logic_reset, one stores the SAR's decisions in reversed
 bit order and must fail logic_bench, and one draws the dump pull-up gate of every steering cell on the wrong enable
 and must fail the dac's LVS. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev, review_followers and
 headroom are listed in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run` does not run
