@@ -131,13 +131,12 @@ model.
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the input-referred noise is
-an estimate from .noise. The comparator_noise bench takes the noise that each memory holds on its gate in the
-learning state, the noise of the compare phase, and the noise that each track-and-hold memory holds in track, and
-refers them all to the input difference. The
-estimate reads 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms with 40 uA nodes, about 0.18 LSB, over
-the three corners (CI 3e03bb6). The comparator's own part reads 6.8 to 7.4 nA and 16.6 to 17.9 nA, over its own
-budget of 10 nA at 40 uA.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the input-referred noise is an
+estimate from .noise. The comparator_noise bench takes the noise that each memory holds on its gate in the learning
+state, the noise of the compare phase, and the noise that each track-and-hold memory holds in track, and refers
+them all to the input difference. The estimate reads 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms
+with 40 uA nodes, about 0.18 LSB, over the three corners (CI 3e03bb6). The comparator's own part reads 6.8 to 7.4
+nA and 16.6 to 17.9 nA, over its own budget of 10 nA at 40 uA.
 
 ## Model
 
@@ -176,8 +175,9 @@ every code at tt:
 
 ![Transfer function](transfer.png)
 
-The drawn dac, 829.6 um by 99.8 um, as `make picture` draws it from layout/dac.tcl: the two ladders interleaved unit by unit with a dummy unit at each end, the
-reference sinks interdigitated, each steering cell beside its leg in an isolated p-well, and a guard ring:
+The drawn dac, 829.6 um by 99.8 um, as `make picture` draws it from layout/dac.tcl: the two ladders interleaved
+unit by unit with a dummy unit at each end, the reference sinks interdigitated, each steering cell beside its leg
+in an isolated p-well, and a guard ring:
 
 ![dac layout](dac_layout.png)
 
@@ -205,8 +205,8 @@ The figures are from CI 3e03bb6 unless another run is named.
   the project's own budget of 0.25 LSB. The converter's DNL stays within 0.9 LSB in every sample, but 4 of 30
   samples miss the stretch limit of 0.5 LSB. The single-finger cascodes of the short legs set the spread.
 - Under mismatch the comparator's threshold spreads from -20.0 to +34.4 nA with 10 uA nodes and from -48.9 to
-  +76.4 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to half an LSB that depends a
-  little on the node current, and the model carries it.
+  +76.4 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to half an LSB that grows with
+  the node current, and the model carries each sample's own.
 - The comparator's noise estimate is 17.9 nA rms with 40 uA nodes against its 10 nA budget.
 - At the crossed corners outside the specification's three (doc/crossed_corners.rst, run with `make crossed`), the
   dac's own DNL reaches 0.43 to 0.80 LSB at the low-supply hot crossings, because its cascode bias rises there.
