@@ -18,8 +18,9 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit 3e03bb6 on 2026-12-20,
-with an empty HOME, here called the CI run of 3e03bb6. In every converter and dac bench the dac is simulated from
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit ab7be0d on 2026-12-20,
+with an empty HOME, here called the CI run of ab7be0d. The clean-clone run of 3e03bb6 before it, which differs in
+the row that the cascode finger fault is aimed at, gave the same figures. In every converter and dac bench the dac is simulated from
 its extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator
 and clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run
 the real-number model with parameters that the same run simulated from those blocks at the same corner and
@@ -77,16 +78,17 @@ with 40 uA nodes (0.18 LSB); it is an estimate from .noise, because ngspice has 
 
 The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS in netgen, and
 signoff/dac.toml ended in SIGNOFF PASS. All five planted faults were caught: the swapped steering enables failed
-function_tt, leg 1's cascodes with leg 3's finger count failed dnl_corners, DONE left out of reset failed
+function_tt, leg 1's cascodes with leg 3's finger count failed dnl in all 30 samples, DONE left out of reset failed
 logic_reset, the decisions stored in reversed bit order failed logic_bench, and the dump pull-up drawn on the wrong
 enable failed the dac's LVS.
 
-The whole of CI took 1046 s for `make test` on 8 cores. The convert bench, an 11.1 us transient of the whole
-converter with the extracted dac, took 278 s of transient analysis at tt in that run, where eight simulations
-shared the eight cores, which is about 250 s for 10 us, over the target of 3 minutes. One sample of the linearity
-bench took 33 to 34 s and one of the spectrum bench 40 s, within the target of 60 s. One sample of the agreement
-bench took 254 to 278 s, because it includes the 13.1 us transistor run of its six inputs. Both time misses stand
-in signoff/pending.
+The whole of CI took 1065 s for `make test` on 8 cores, and 1046 s in the run of 3e03bb6. The convert bench, an
+11.1 us transient of the whole converter with the extracted dac, took 170 s of transient analysis at tt in that
+run, where up to eight simulations shared the eight cores, which is about 153 s for 10 us, within the target of 3
+minutes. In the run of 3e03bb6 it took 278 s, about 250 s for 10 us, so the time depends on what runs beside it,
+and the item stays in signoff/pending. One sample of the linearity bench took 21 to 30 s and one of the spectrum
+bench 27 to 31 s, within the target of 60 s. One sample of the agreement bench took 202 to 225 s, because it
+includes the 13.1 us transistor run of its six inputs, and that miss stands in signoff/pending too.
 
 Only SIGNOFF PASS is signed off. signoff/inscad.toml ended in SIGNOFF OPEN, because the rows above marked pending
 stand in signoff/pending, which lists every row that is not met yet, each with its best figure and its recorded
@@ -305,7 +307,7 @@ driven by an inv_2 and every output carries 20 fF.
 The route violation count is the number of entries in the detailed router's final DRC report. It must equal the
 last count in the routing log, so an empty report reads as zero only where the log says 0, and a missing report
 fails. The setup and hold figures are the worst of the two corners, and each corner's own slack is printed too. The
-table gives the CI run of 3e03bb6.
+table gives the CI run of ab7be0d.
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
@@ -316,7 +318,7 @@ table gives the CI run of 3e03bb6.
 The routed block is 78.4 by 78.4 um and holds 185 cells besides fill and taps: 37 flip-flops, 108 logic cells,
 33 port and repair buffers and 7 clock-tree cells. The worst setup path runs from CMP to a steering enable, and the
 worst hold path is the reset synchronizer's step from its first flip-flop to its second. Under signoff the flow runs
-on one core, and in the CI run it took 165 s. Trial runs on one, two and four cores gave the same layout and
+on one core, and in the CI run it took 129 s. Trial runs on one, two and four cores gave the same layout and
 figures.
 
 ## Where the circuits depart from the plan
