@@ -147,7 +147,7 @@ dowhile hold < holds
     end
   end
 
-  * A bracket that still touches the range end holds no threshold
+  * A bracket that still touches the range end holds no threshold, so none is printed
   if low le -256
     echo "comparator_threshold: no decision of 0 above -256 nA in hold $&hold"
     let failed = 1
@@ -156,8 +156,10 @@ dowhile hold < holds
     echo "comparator_threshold: no decision of 1 below +256 nA in hold $&hold"
     let failed = 1
   end
-  let threshold = (low_node + high_node) / 2
-  echo "threshold_na = $&threshold"
+  if failed eq 0
+    let threshold = (low_node + high_node) / 2
+    echo "threshold_na = $&threshold"
+  end
   let hold = hold + 1
 end
 

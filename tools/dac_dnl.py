@@ -6,9 +6,8 @@ import math
 import os
 import sys
 
-from codes import MeasureError, read_fields
+from codes import IREF, MeasureError, read_fields
 
-IREF = 20e-6
 BITS = 8
 LEGS = 7
 CODES = 2 ** BITS

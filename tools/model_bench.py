@@ -7,11 +7,10 @@ import re
 import subprocess
 import sys
 
-from codes import MeasureError, read_fields
+from codes import IREF, MeasureError, read_fields
 from dac_dnl import read_legs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-IREF = 20e-6
 
 # node currents of the two threshold searches of the comparator_threshold bench, in the order that it prints them
 THRESHOLD_NODES = (10e-6, 40e-6)
@@ -44,32 +43,28 @@ def environment():
     return values
 
 
-def subcircuits(path):
-    """Names of the subcircuits that a netlist defines."""
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a netlist defines."""
+    text = read_text(path)
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
 
 
 def bench_lines(path):
-    try:
-        with open(path) as handle:
-            return [line.replace("$ROOT", ROOT) for line in handle.read().splitlines()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    """The lines of a deck or deck piece, with signoff's $ROOT filled in."""
+    return read_text(path).replace("$ROOT", ROOT).splitlines()
 
 
 def deck_text(bench, header, netlist):
     """A bench deck with the run's models and cells in place of its own copies of those cells."""
-    path = os.path.join(ROOT, "benches", bench)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = bench_lines(os.path.join(ROOT, "benches", bench))
 
     # Drop the includes of the cells and their parts, which the run's netlist holds; keep the top level
     cells = subcircuits(netlist)
@@ -86,7 +81,7 @@ def deck_text(bench, header, netlist):
                 text.extend(bench_lines(included))
                 continue
             line = f".include {included}"
-        text.append(line.replace("$ROOT", ROOT))
+        text.append(line)
     return "\n".join(text) + "\n"
 
 
