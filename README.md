@@ -277,7 +277,7 @@ The flow bench takes the SAR logic through the stock OpenROAD flow on sky130hd a
 violation and meets setup and hold at the slow and fast corners. `make flow` runs the same script, flow/run.sh,
 into build/flow, and under signoff it works in the bench's own folder. The script empties its flow folders, runs
 OpenROAD-flow-scripts with flow/config.mk from synthesis to the final report, and then times the routed design
-with flow/slack.tcl in one openroad session for each corner. That session loads one Liberty view and
+with flow/slack.tcl in one openroad run for each corner. That run loads one Liberty view and
 flow/constraint.sdc, and extracts the parasitics afresh with the kit's RC rules for that corner.
 tools/flow_figures.py then reads the reports and prints the figures.
 
