@@ -150,8 +150,8 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        down to 1 for leg 7, so every leg terminal sits at the same voltage, and the dump cascodes drain into a
        diode pfet near the accumulator level, so a terminal does not move when its leg is steered. The DC DNL is
        0.075, 0.083 and 0.081 LSB at slow, tt and fast on the schematic and 0.074 to 0.082 LSB on the extracted
-       layout (CI run of ab7be0d). The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66 and
-       0.67 LSB against 0.25 (CI run of ab7be0d), set by the single-finger cascodes of legs 4 to 7. Four attempts
+       layout (CI run of c8df655). The mismatch row is still missed: the worst of 30 samples is 0.60, 0.66 and
+       0.67 LSB against 0.25 (CI run of c8df655), set by the single-finger cascodes of legs 4 to 7. Four attempts
        are recorded with it in signoff/pending. The division also misses at the low-supply hot crossed corners, where VCL
        rises (doc/crossed_corners.rst).
      - dac_dnl at every corner, schematic and extracted (signoff/dac.toml); dac_dnl_mismatch; the headroom
@@ -164,10 +164,10 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - The pair's output is read by an lvt pfet stage matched to the mirror diode, whose sink copies a second
        matched pfet on the other output, so the stage trips where the pair rests at balance at every corner.
        The threshold bench bisects a test current between the nodes in one hold at 10 uA nodes and in another
-       at 40 uA, and finds the threshold within 0.51 nA at tt, slow and fast (CI run of ab7be0d). An earlier
+       at 40 uA, and finds the threshold within 0.51 nA at tt, slow and fast (CI run of c8df655). An earlier
        form of the bench, which bisected the pin difference, found it within 0.5 nA at the eight crossed
        corners. Under mismatch the threshold spreads past 10 nA (-48.9 to +76.4 nA at 40 uA nodes, CI run of
-       ab7be0d), from the memories' output conductance, and that row stays in signoff/pending with six attempts.
+       c8df655), from the memories' output conductance, and that row stays in signoff/pending with six attempts.
        The model carries each sample's own thresholds.
      - comparator_threshold at every corner with 10 and 40 uA nodes; comparator_threshold_mismatch, read from the
        same deck in each sample of the linearity bench; cm_shift
@@ -176,7 +176,7 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - serious until measured
      - The compare phase now ends on a second, high-trip detector of the sample ramp, 1.3 to 2.5 ns after the
        strobe and about 2 ns before the sample phase. The comparator bench prints how long the latch inputs hold
-       after the strobe (1.48 to 2.26 ns in the CI run of ab7be0d) against how long the latch takes to
+       after the strobe (1.48 to 2.26 ns in the CI run of c8df655) against how long the latch takes to
        decide (0.05 to 0.28 ns).
      - comparator bench prints latch_hold_ns and latch_decide_ns at every corner
    * - D4
@@ -187,7 +187,7 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
        minimum-length switches); the best that still learns in time reads 13.3 nA, so the row stays in
        signoff/pending at 17.2 nA. The noise bench now also samples a track-and-hold's memory in track (15.9
        nA held at 30 uA, tt) and prints the converter's input-referred estimate, both track-and-holds and the
-       comparator: 28.3 to 29.0 nA rms with 40 uA nodes (CI run of ab7be0d). It is an estimate from .noise, because ngspice has no
+       comparator: 28.3 to 29.0 nA rms with 40 uA nodes (CI run of c8df655). It is an estimate from .noise, because ngspice has no
        periodic noise analysis.
      - comparator_noise (own row); converter_noise_na printed by the same bench
    * - D5

@@ -18,9 +18,9 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit ab7be0d on 2026-12-20,
-with an empty HOME, here called the CI run of ab7be0d. The clean-clone run of 3e03bb6 before it, which differs in
-the row that the cascode finger fault is aimed at, gave the same figures. In every converter and dac bench the dac is simulated from
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c8df655 on 2026-12-20,
+with an empty HOME, here called the CI run of c8df655. The clean-clone runs of 3e03bb6, ab7be0d and 98005a7 before
+it gave the same figures. In every converter and dac bench the dac is simulated from
 its extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator
 and clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run
 the real-number model with parameters that the same run simulated from those blocks at the same corner and
@@ -82,13 +82,13 @@ function_tt, leg 1's cascodes with leg 3's finger count failed dnl in all 30 sam
 logic_reset, the decisions stored in reversed bit order failed logic_bench, and the dump pull-up drawn on the wrong
 enable failed the dac's LVS.
 
-The whole of CI took 1065 s for `make test` on 8 cores, and 1046 s in the run of 3e03bb6. The convert bench, an
-11.1 us transient of the whole converter with the extracted dac, took 170 s of transient analysis at tt in that
-run, where up to eight simulations shared the eight cores, which is about 153 s for 10 us, within the target of 3
-minutes. In the run of 3e03bb6 it took 278 s, about 250 s for 10 us, so the time depends on what runs beside it,
-and the item stays in signoff/pending. One sample of the linearity bench took 21 to 30 s and one of the spectrum
-bench 27 to 31 s, within the target of 60 s. One sample of the agreement bench took 202 to 225 s, because it
-includes the 13.1 us transistor run of its six inputs, and that miss stands in signoff/pending too.
+The whole of CI took 1045 s for `make test` on 8 cores (1045 to 1065 s in the four runs). The convert bench, an
+11.1 us transient of the whole converter with the extracted dac, took 177 s of transient analysis at tt when it
+ran alone on one core (`signoff sim signoff/inscad.toml convert --corner tt` in the clone of 98005a7), about 159 s
+for 10 us, within the target of 3 minutes. With up to eight simulations sharing the eight cores it took 221 s at tt
+in the CI run of c8df655 and 278 s in the run of 3e03bb6. One sample of the linearity bench took 23 to 27 s and
+one of the spectrum bench 25 to 29 s, within the target of 60 s. One sample of the agreement bench took 222 to
+239 s, because it includes the 13.1 us transistor run of its six inputs, and that miss stands in signoff/pending.
 
 Only SIGNOFF PASS is signed off. signoff/inscad.toml ended in SIGNOFF OPEN, because the rows above marked pending
 stand in signoff/pending, which lists every row that is not met yet, each with its best figure and its recorded
@@ -307,7 +307,7 @@ driven by an inv_2 and every output carries 20 fF.
 The route violation count is the number of entries in the detailed router's final DRC report. It must equal the
 last count in the routing log, so an empty report reads as zero only where the log says 0, and a missing report
 fails. The setup and hold figures are the worst of the two corners, and each corner's own slack is printed too. The
-table gives the CI run of ab7be0d.
+table gives the CI run of c8df655.
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
@@ -318,7 +318,7 @@ table gives the CI run of ab7be0d.
 The routed block is 78.4 by 78.4 um and holds 185 cells besides fill and taps: 37 flip-flops, 108 logic cells,
 33 port and repair buffers and 7 clock-tree cells. The worst setup path runs from CMP to a steering enable, and the
 worst hold path is the reset synchronizer's step from its first flip-flop to its second. Under signoff the flow runs
-on one core, and in the CI run it took 129 s. Trial runs on one, two and four cores gave the same layout and
+on one core, and in the CI run it took 138 s. Trial runs on one, two and four cores gave the same layout and
 figures.
 
 ## Where the circuits depart from the plan

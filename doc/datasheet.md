@@ -87,8 +87,8 @@ Within each cycle the comparator works to this schedule:
 
 ## Performance
 
-Every figure below was measured by the clean-clone CI run of commit ab7be0d (`bash .ci/run`) on 2026-12-20, here
-called CI ab7be0d. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C) and fast (ff,
+Every figure below was measured by the clean-clone CI run of commit c8df655 (`bash .ci/run`) on 2026-12-20, here
+called CI c8df655. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C) and fast (ff,
 1.9 V, 85 C, low R and C). Rows with a sample count take fixed-seed mismatch draws at tt. The source column says
 what was simulated: the transistors with the dac extracted from its layout (Magic, capacitance only) and the other
 analog blocks from their schematics with junction areas and estimated wire loads, the schematic alone, or the
@@ -96,32 +96,32 @@ real-number model with block figures simulated at the same corner and sample.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI ab7be0d |
-| Code error at five inputs (code_error) | at most 1.5 LSB | 1 LSB | slow and fast | transistors, extracted dac | CI ab7be0d |
-| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | slow | transistors, extracted dac | CI ab7be0d |
-| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 6.26 ns | slow, 10 uA, -40 C | transistors, extracted dac | CI ab7be0d |
-| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.684 LSB | tt, sample 2 | model, extracted dac | CI ab7be0d |
-| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.648 LSB | tt, sample 12 | model, extracted dac | CI ab7be0d |
-| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.684 LSB, 4 of 30 over | tt, sample 2 | model, extracted dac | CI ab7be0d |
-| DNL at slow and fast without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.112 LSB | slow | model, extracted dac | CI ab7be0d |
-| INL at slow and fast without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.136 LSB | slow | model, extracted dac | CI ab7be0d |
-| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 66.8 dB | fast | model, extracted dac | CI ab7be0d |
-| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 201.3 uA | tt | transistors, extracted dac, logic as kit cells | CI ab7be0d |
-| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | fast | model and transistors, extracted dac | CI ab7be0d |
-| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.3 deg | slow, 30 uA | schematic | CI ab7be0d |
-| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 49.9 deg | fast, -10 uA | schematic | CI ab7be0d |
-| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 78.3 deg | slow, 40 uA | schematic | CI ab7be0d |
-| First conversion after power-up (startup) | at most 1.5 LSB | 1 LSB | every corner | transistors, extracted dac | CI ab7be0d |
-| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI ab7be0d |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI ab7be0d |
-| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI ab7be0d |
-| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI ab7be0d |
-| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI ab7be0d |
-| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | CI ab7be0d |
-| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | CI ab7be0d |
-| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | tt, 10 uA | transistors, extracted dac | CI ab7be0d |
-| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +76.4 nA | tt, 40 uA, sample 5 | transistors, extracted dac | CI ab7be0d |
-| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.9 nA | fast, 40 uA | schematic | CI ab7be0d |
+| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI c8df655 |
+| Code error at five inputs (code_error) | at most 1.5 LSB | 1 LSB | slow and fast | transistors, extracted dac | CI c8df655 |
+| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | slow | transistors, extracted dac | CI c8df655 |
+| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 6.26 ns | slow, 10 uA, -40 C | transistors, extracted dac | CI c8df655 |
+| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.684 LSB | tt, sample 2 | model, extracted dac | CI c8df655 |
+| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.648 LSB | tt, sample 12 | model, extracted dac | CI c8df655 |
+| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.684 LSB, 4 of 30 over | tt, sample 2 | model, extracted dac | CI c8df655 |
+| DNL at slow and fast without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.112 LSB | slow | model, extracted dac | CI c8df655 |
+| INL at slow and fast without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.136 LSB | slow | model, extracted dac | CI c8df655 |
+| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 66.8 dB | fast | model, extracted dac | CI c8df655 |
+| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 201.3 uA | tt | transistors, extracted dac, logic as kit cells | CI c8df655 |
+| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | fast | model and transistors, extracted dac | CI c8df655 |
+| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.3 deg | slow, 30 uA | schematic | CI c8df655 |
+| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 49.9 deg | fast, -10 uA | schematic | CI c8df655 |
+| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 78.3 deg | slow, 40 uA | schematic | CI c8df655 |
+| First conversion after power-up (startup) | at most 1.5 LSB | 1 LSB | every corner | transistors, extracted dac | CI c8df655 |
+| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI c8df655 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI c8df655 |
+| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI c8df655 |
+| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI c8df655 |
+| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI c8df655 |
+| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | CI c8df655 |
+| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | CI c8df655 |
+| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | tt, 10 uA | transistors, extracted dac | CI c8df655 |
+| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +76.4 nA | tt, 40 uA, sample 5 | transistors, extracted dac | CI c8df655 |
+| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.9 nA | fast, 40 uA | schematic | CI c8df655 |
 
 Every row of the specification is met except the stretch DNL, which gates nothing. The rows marked own row are the
 project's. Of those, the dac's DNL under mismatch, the comparator threshold under mismatch and the comparator noise
@@ -135,7 +135,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 estimate from .noise. The comparator_noise bench takes the noise that each memory holds on its gate in the learning
 state, the noise of the compare phase, and the noise that each track-and-hold memory holds in track, and refers
 them all to the input difference. The estimate reads 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms
-with 40 uA nodes, about 0.18 LSB, over the three corners (CI ab7be0d). The comparator's own part reads 6.8 to 7.4
+with 40 uA nodes, about 0.18 LSB, over the three corners (CI c8df655). The comparator's own part reads 6.8 to 7.4
 nA and 16.6 to 17.9 nA, over its own budget of 10 nA at 40 uA.
 
 ## Model
@@ -158,19 +158,19 @@ to one named run. With tests/cases/model_ideal.txt the model gives the ideal tra
 
 ## Curves
 
-The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 2 at tt of CI ab7be0d
+The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 2 at tt of CI c8df655
 (`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_2 PLOT_CORNER=fast`). The largest steps fall at the major
 transitions, where the legs' own mismatch adds up:
 
 ![DNL and INL against code](linearity.png)
 
-The output spectrum of the model at the corner with the lowest SFDR, fast of CI ab7be0d, for a -0.1 dBFS sine of
+The output spectrum of the model at the corner with the lowest SFDR, fast of CI c8df655, for a -0.1 dBFS sine of
 983 cycles in 4096 conversions (119.995 kHz at 500 kS/s). SFDR is 66.8 dB and SNDR 49.8 dB (7.98 bits):
 
 ![Output spectrum](spectrum.png)
 
 The code against the input difference at tt: the model's staircase from the agreement bench's parameters, and the
-six transistor conversions of the same bench as points, from CI ab7be0d. The model and the transistors agree on
+six transistor conversions of the same bench as points, from CI c8df655. The model and the transistors agree on
 every code at tt:
 
 ![Transfer function](transfer.png)
@@ -199,7 +199,7 @@ and III) from charge into current. Each block of that converter is replaced as f
 
 ## Known limits
 
-The figures are from CI ab7be0d unless another run is named.
+The figures are from CI c8df655 unless another run is named.
 
 - The dac's leg currents under mismatch give a DNL of up to 0.60, 0.66 and 0.67 LSB at slow, tt and fast, against
   the project's own budget of 0.25 LSB. The converter's DNL stays within 0.9 LSB in every sample, but 4 of 30
@@ -212,8 +212,8 @@ The figures are from CI ab7be0d unless another run is named.
   dac's own DNL reaches 0.43 to 0.80 LSB at the low-supply hot crossings, because its cascode bias rises there.
 - The plan's block budgets for leg settling at slow, memory learning, gate-switch injection and node excursion are
   still missed at block level, and the converter rows above are met with them.
-- A 10 us transient of the whole converter took about 153 s at tt in CI ab7be0d and about 250 s in an earlier run
-  with the same circuits, against a target of 180 s, depending on what runs beside it. One sample of the agreement
-  bench takes 202 to 225 s against 60 s, because it includes a transistor run.
+- One sample of the agreement bench takes 222 to 239 s against the 60 s target for a model bench sample, because
+  it includes a transistor run. A 10 us transient of the whole converter takes about 159 s at tt alone on one
+  core, within its 180 s target, but up to about 250 s when eight runs share the cores.
 
 signoff/pending lists each of these with its figure and its recorded attempts.
