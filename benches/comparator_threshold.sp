@@ -67,18 +67,18 @@ RTESTP ACCP 0 100Meg
 RTESTN ACCN 0 100Meg
 
 * blocks, with the wire estimates of the top level
-Xbias IREF VBN VGL VCL VCN VDD 0 bias
+Xbias IREF VBN VGL VCS VCN VDD 0 bias
 Xclkgen CLK PH_SAMPLE PH_COMPARE STROBE CLK_SAR VBN VDD 0 clkgen
 XthP INP ACCP TRACK VCN VDD 0 th
 XthN INN ACCN TRACK VCN VDD 0 th
-Xdac VBN VGL VCL ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
+Xdac VBN VGL VCS ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
 + EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD 0 dac
 Xcomparator ACCP ACCN PH_SAMPLE PH_COMPARE STROBE CMP VDD 0 comparator
 Cw_accp ACCP 0 15f
 Cw_accn ACCN 0 15f
 Cw_vbn VBN 0 10f
 Cw_vgl VGL 0 10f
-Cw_vcl VCL 0 10f
+Cw_vcs VCS 0 10f
 Cw_vcn VCN 0 5f
 Cw_sample PH_SAMPLE 0 5f
 Cw_compare PH_COMPARE 0 5f

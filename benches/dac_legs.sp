@@ -54,8 +54,8 @@ VEN_N7 EDRV_N7 0 PWL(0 {vdd} 50n {vdd} 51n 0 2300n 0 2301n {vdd})
 RSRC_N7 EDRV_N7 EN_N7 100
 
 * blocks
-X1 IREF VBN VGL VCL VCN VDD 0 bias
-X2 VBN VGL VCL ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
+X1 IREF VBN VGL VCS VCN VDD 0 bias
+X2 VBN VGL VCS ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
 + EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD 0 dac
 * VCN load, the track-and-hold cascode gates, estimated at 50 fF
 CVCN VCN 0 50f
@@ -165,8 +165,8 @@ let vv = v(VBN)
 echo "vbn_v = $&vv"
 let vv = v(VGL)
 echo "vgl_v = $&vv"
-let vv = v(VCL)
-echo "vcl_v = $&vv"
+let vv = v(VCS)
+echo "vcs_v = $&vv"
 let vv = v(VCN)
 echo "vcn_v = $&vv"
 let vv = v(IREF)
@@ -177,7 +177,7 @@ let isnk = @m.x2.xmsn.msky130_fd_pr__nfet_01v8[id] * 1e9
 echo "sink_n_na = $&isnk"
 
 * step the legs on one at a time
-save vaccp#branch vaccn#branch x2.TP1 x2.TN1 x2.TP7 x2.TN7 VCL VGL VDD
+save vaccp#branch vaccn#branch x2.TP1 x2.TN1 x2.TP7 x2.TN7 VCS VGL VDD
 tran 0.1n 2550n
 let ip = -i(VACCP)
 let in = -i(VACCN)
@@ -317,9 +317,9 @@ meas tran t7min_n min v(x2.TN7) from=2300n to=2400n
 meas tran t7set_n find v(x2.TN7) at=2530n
 let dip = (t7set_n - t7min_n) * 1000
 echo "t7_n_dip_mv = $&dip"
-meas tran vclmin min v(VCL) from=800n to=2500n
-meas tran vclmax max v(VCL) from=800n to=2500n
-let vcldip = (vclmax - vclmin) * 1000
-echo "vcl_ripple_mv = $&vcldip"
+meas tran vcsmin min v(VCS) from=800n to=2500n
+meas tran vcsmax max v(VCS) from=800n to=2500n
+let vcsdip = (vcsmax - vcsmin) * 1000
+echo "vcs_ripple_mv = $&vcsdip"
 .endc
 .end

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias IREF VBN VGL VCL VCN VDD VSS
+.subckt bias IREF VBN VGL VCS VCN VDD VSS
 
 * reference diode
 XMD D0 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -28,9 +28,9 @@ XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 p
 XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same units and connection as the dac ladders
-XMRC IREF VCL TR TR sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=128 m=128
-* replica of a steering cascode at twice the leg 1 current (128 fingers), so TR sits at the leg terminal voltage
-* (mult as in the steering cascodes)
+XMRC IREF VCS TR VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
+* replica of the terminal cascodes, 128 units at the full ladder current, so TR sits at the leg terminal
+* voltage
 
 * diode connection from the pin to the mirror gate
 XMTN VBN VDD IREF VBN sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,33 +41,42 @@ XMTP VBN VSS IREF VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=
 * mirrored reference for the pfet sources
 XMN1 PD VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6.5 L=20 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * about a fifth of the reference diode width, for about 5 uA at its higher drain voltage
-XMP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L=2 for matching among the pfet copies
+XMP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* L=2 for matching among the pfet copies; the low current density leaves the copies saturated down
+* to about 0.15 V across them, which VGL and VCS need at 85 C on a 1.7 V supply
 XMP1 VGL PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* four to one, about 20 uA into the VGL stack, which keeps VGL stiff against the steering edges
-XMP2 VCL PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* two to one, about 12 uA into the VCL diode
-XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=13.2 L=2 ad=3.828 as=3.828 pd=27.02 ps=27.02
+* one to one, about 5 uA into the VGL stack
+XMP2 VCS PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* one to one, about 5 uA into the terminal reference
+XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=52.8 L=2 ad=15.31 as=15.31 pd=106.18 ps=106.18
 * about 20 uA into the VCN diode, for about 12 kOhm at VCN
 
 * ladder gate reference
-XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* in series one ladder unit's W/L at the full ladder current, so the top two replicate the ladder above node A
-XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=13 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* three wide devices below set node A at 0.12 V (slow) to 0.17 V (fast)
+XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=2 L=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=2 L=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* in series a quarter of one ladder unit's W/L at a quarter of the ladder current, so the two replicate
+* the ladder above node A
+XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* three wide devices below hold G2 where node A sits
 
-* steering gate level
-XMCL VCL VCL VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* VCL from 1.14 V (slow) to 1.18 V (fast) puts the leg terminals 0.45 to 0.60 V above node A, where the
-* deepest legs are just out of their linear region
-XCCL1 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCCL2 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCCL3 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCCL4 VCL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* about 7 pF in all: twelve drivers switching at once in RESET draw about 0.25 pC, so VCL moves by about 35 mV
+* leg terminal reference
+* The same stack as the VGL one with its top device shortened, so its top node TAP sits where a leg
+* of the ladder is close to saturation. A ladder-referenced level follows the leg's pinch-off over
+* temperature and process, where a diode level does not. XMCR lifts TAP by one terminal cascode gate
+* voltage, so every leg terminal sits at TAP.
+XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+* 32 units at 5 uA, the terminal cascodes' current density
+XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=3 L=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W=3 at L=13 is a W=2 device 8.7 um long: TAP sits 5/6 of the way up a saturated stack
+XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCCS1 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCS2 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* about 3.6 pF holds VCS against the cascode drains' steps
 
 * track-and-hold cascode gate
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=5.18 ps=5.18
@@ -98,4 +107,9 @@ Cw_G1 G1 VSS 2f
 Cw_G2 G2 VSS 2f
 Cw_G3 G3 VSS 2f
 Cw_G4 G4 VSS 2f
+Cw_TAP TAP VSS 5f
+Cw_Q1 Q1 VSS 2f
+Cw_Q2 Q2 VSS 2f
+Cw_Q3 Q3 VSS 2f
+Cw_Q4 Q4 VSS 2f
 .ends
