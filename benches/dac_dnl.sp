@@ -3,10 +3,11 @@
 .include ../circuits/ladder.sp
 .include ../circuits/steer.sp
 .include ../circuits/dac.sp
+.include ../circuits/comparator.sp
 
-* accumulator level that the comparator holds, as the convert bench reads it at slow (0.856 V) and fast
-* (1.456 V), taken linearly on VDD in between
-.param vacc={0.856+3*(vdd-1.7)}
+* node current at which the comparator sets the accumulator level: a leg 1 decision at mid-scale with
+* 20 uA of common mode
+.param icm=30u
 
 * tight tolerances, because each leg is read as the difference of two node currents and leg 7 is 156 nA
 .option reltol=1e-6 abstol=1e-15
@@ -19,9 +20,19 @@ IREF 0 IREF 20u
 RREF IREF 0 100Meg
 CREF IREF 0 1p
 
-* accumulator nodes
-VACCP ACCP 0 {vacc}
-VACCN ACCN 0 {vacc}
+* accumulator nodes, held at the comparator's level once it is known
+VACCP ACCP 0 1
+VACCN ACCN 0 1
+
+* comparator in its learning state on nodes of its own, which sets the level that the accumulator
+* nodes take in the converter at this corner
+VPS PH_SAMPLE 0 {vdd}
+VPC PH_COMPARE 0 0
+VST STROBE 0 0
+XCMP HOLDP HOLDN PH_SAMPLE PH_COMPARE STROBE CMP VDD 0 comparator
+CCMP CMP 0 10f
+IHOLDP HOLDP 0 {icm}
+IHOLDN HOLDN 0 {icm}
 
 * steering enables, every leg to the dump
 VEN_P1 EDRV_P1 0 0
@@ -62,6 +73,14 @@ CVCN VCN 0 50f
 
 .control
 set num_threads=1
+
+* take the accumulator level from the comparator
+op
+let level = v(HOLDP)
+set level = $&level
+echo "acc_v = $level"
+alter VACCP dc = $level
+alter VACCN dc = $level
 
 * measure node leakage with every leg dumped
 op

@@ -5,30 +5,30 @@
 XMD D0 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * same device as each reference sink in the dac, so that both copy IREF at the same drain voltage
 * replica ladder, its terminals tied together, keeps D0 exactly where node A of each ladder sits
-XMRL1A TR VGL RM1 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL1B RM1 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS1 R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL2A TR VGL RM2 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL2B RM2 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS2 R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL3A TR VGL RM3 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL3B RM3 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS3 R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL4A TR VGL RM4 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL4B RM4 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS4 R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL5A TR VGL RM5 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL5B RM5 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS5 R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL6A TR VGL RM6 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL6B RM6 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS6 R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL7A TR VGL RM7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL1A TR VGL RM1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL1B RM1 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS1 R2 VGL D0 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL2A TR VGL RM2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL2B RM2 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS2 R3 VGL R2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL3A TR VGL RM3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL3B RM3 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS3 R4 VGL R3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL4A TR VGL RM4 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL4B RM4 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS4 R5 VGL R4 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL5A TR VGL RM5 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL5B RM5 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS5 R6 VGL R5 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL6A TR VGL RM6 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL6B RM6 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS6 R7 VGL R6 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL7A TR VGL RM7 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same units and connection as the dac ladders
-XMRC IREF VCS TR VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
+XMRC IREF VCS TR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 * replica of the terminal cascodes, 128 units at the full ladder current, so TR sits at the leg terminal
 * voltage
 
@@ -52,28 +52,28 @@ XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=52.8 L=2 ad=15.31 as=15.31 pd=106.
 * about 20 uA into the VCN diode, for about 12 kOhm at VCN
 
 * ladder gate reference
-XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=2 L=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=2 L=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* in series a quarter of one ladder unit's W/L at a quarter of the ladder current, so the two replicate
-* the ladder above node A
-XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* in series half of one ladder unit's W at a quarter of the ladder current, so the two replicate the
+* ladder above node A
+XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * three wide devices below hold G2 where node A sits
 
 * leg terminal reference
 * The same stack as the VGL one with its top device shortened, so its top node TAP sits where a leg
-* of the ladder is close to saturation. A ladder-referenced level follows the leg's pinch-off over
-* temperature and process, where a diode level does not. XMCR lifts TAP by one terminal cascode gate
-* voltage, so every leg terminal sits at TAP.
-XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+* of the ladder is close to saturation. A level taken from the ladder's own units follows the legs'
+* pinch-off over temperature and process, where a diode level does not. XMCR lifts TAP by one terminal
+* cascode gate voltage, so every leg terminal sits at TAP.
+XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 * 32 units at 5 uA, the terminal cascodes' current density
-XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=3 L=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* W=3 at L=13 is a W=2 device 8.7 um long: TAP sits 5/6 of the way up a saturated stack
-XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=8 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* W=3 at L=8 is a W=2 device 8.7 um long: TAP sits 5/6 of the way up a saturated stack
+XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCCS1 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCS2 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * about 3.6 pF holds VCS against the cascode drains' steps

@@ -10,7 +10,7 @@ XMDS DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=3
 * P side
 XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Reference sink, a copy of the bias diode, whose replica ladder holds the diode drain at node A. Node A
-* sits at 0.12 V (slow) to 0.17 V (fast), 0.17 to 0.26 V below the sink's saturation voltage.
+* sits at 0.11 V (slow) to 0.17 V (fast and fs_hot), well below the sink's saturation voltage.
 * sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device. A wider device at the same L (L is 20 um at most in the
 * kit) raises gm/I faster than it gains area.
 XLP AP VGL TP1 TP2 TP3 TP4 TP5 TP6 TP7 TPT VSS ladder
@@ -22,13 +22,13 @@ XSP5 TP5 ACCP DUMP EN_P5 VCS VDD VSS steer mcas=4
 XSP6 TP6 ACCP DUMP EN_P6 VCS VDD VSS steer mcas=2
 XSP7 TP7 ACCP DUMP EN_P7 VCS VDD VSS steer mcas=1
 * one terminal cascode unit for each 156 nA of leg current
-XMTP DUMP VCS TPT VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP DUMP VCS TPT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * termination cascode to the dump, one unit like leg 7
 
 * N side
 XMSN AN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Reference sink, a copy of the bias diode, whose replica ladder holds the diode drain at node A. Node A
-* sits at 0.12 V (slow) to 0.17 V (fast), 0.17 to 0.26 V below the sink's saturation voltage.
+* sits at 0.11 V (slow) to 0.17 V (fast and fs_hot), well below the sink's saturation voltage.
 * sigma(Vt) = 3.36/sqrt(600) = 0.137 mV a device. A wider device at the same L (L is 20 um at most in the
 * kit) raises gm/I faster than it gains area.
 XLN AN VGL TN1 TN2 TN3 TN4 TN5 TN6 TN7 TNT VSS ladder
@@ -40,6 +40,6 @@ XSN5 TN5 ACCN DUMP EN_N5 VCS VDD VSS steer mcas=4
 XSN6 TN6 ACCN DUMP EN_N6 VCS VDD VSS steer mcas=2
 XSN7 TN7 ACCN DUMP EN_N7 VCS VDD VSS steer mcas=1
 * one terminal cascode unit for each 156 nA of leg current
-XMTN DUMP VCS TNT VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTN DUMP VCS TNT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * termination cascode to the dump, one unit like leg 7
 .ends

@@ -2,10 +2,12 @@
 .subckt steer T ACC DUMP EN VCS VDD VSS mcas=64
 
 * terminal cascode
-XMC X VCS T VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mcas} m={mcas}
-* One W=1 L=2 unit for each 156 nA of leg current (64 for leg 1 down to 1 for leg 7), so every
-* terminal sits one unit gate voltage below VCS. Its gate never switches. sigma(Vt) = 3.36/sqrt(2) =
-* 2.4 mV a unit, 0.3 mV for leg 1; mult draws the units apart, because m alone gives them one draw.
+XMC X VCS T VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mcas} m={mcas}
+* One W=1 L=4 unit for each 156 nA of leg current (64 for leg 1 down to 1 for leg 7), so every
+* terminal sits one unit gate voltage below VCS. Its gate never switches. sigma(Vt) = 3.36/2 = 1.7 mV
+* a unit, 0.21 mV for leg 1; mult draws the units apart, because m alone gives them one draw. L=4
+* rather than 2 halves the terminal's pull from the cascode drain, which sits up to 0.17 V higher on
+* the accumulator node than on the dump.
 
 * input inverter
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
