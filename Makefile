@@ -93,13 +93,16 @@ signoff: logic cells layout extract
 
 test: unit signoff
 
-# Each block's shortest bench at the crossed corners, outside CI; the figures are kept in doc/crossed_corners.rst
+# Each block's shortest bench at the crossed corners, and the converter at the hot 1.7 V crossings, outside
+# CI; the figures are kept in doc/crossed_corners.rst
 CROSSED_BENCHES = dac_dnl th_loop th_hold comparator_threshold comparator_loop memory_loop clkgen_dev
+CROSSED_CONVERT = ss_hot,ff_hot_low,fs_hot_low
 crossed: logic cells layout extract
 	@for bench in $(CROSSED_BENCHES); do \
 	  echo "signoff sim corners/crossed.toml $$bench"; \
-	  signoff sim corners/crossed.toml $$bench || exit 1; \
+	  signoff sim corners/crossed.toml $$bench --out build/signoff/crossed.$$bench || exit 1; \
 	done
+	signoff sim corners/crossed.toml convert --corner $(CROSSED_CONVERT) --out build/signoff/crossed.convert
 
 # Datasheet plots from a finished run, outside CI. PLOT_RUN names the run's folder, PLOT_SAMPLE the
 # linearity sample and PLOT_CORNER the spectrum corner to draw. The transfer plot runs the model on the

@@ -71,43 +71,43 @@ echo "op_a_p_v = $&va"
 echo "op_a_p_margin_v = $&m"
 let vt = v(x2.TP1)
 let m = v(x2.TP1) - v(x2.AP) - @m.x2.xlp.xml1.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP1) - @m.x2.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp1.X) - v(x2.TP1) - @m.x2.xsp1.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t1_p_v = $&vt"
 echo "op_t1_p_margin_v = $&m"
 echo "op_cas1_p_margin_v = $&mc"
 let vt = v(x2.TP2)
 let m = v(x2.TP2) - v(x2.xlp.N2) - @m.x2.xlp.xml2.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP2) - @m.x2.xsp2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp2.X) - v(x2.TP2) - @m.x2.xsp2.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t2_p_v = $&vt"
 echo "op_t2_p_margin_v = $&m"
 echo "op_cas2_p_margin_v = $&mc"
 let vt = v(x2.TP3)
 let m = v(x2.TP3) - v(x2.xlp.N3) - @m.x2.xlp.xml3.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP3) - @m.x2.xsp3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp3.X) - v(x2.TP3) - @m.x2.xsp3.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t3_p_v = $&vt"
 echo "op_t3_p_margin_v = $&m"
 echo "op_cas3_p_margin_v = $&mc"
 let vt = v(x2.TP4)
 let m = v(x2.TP4) - v(x2.xlp.N4) - @m.x2.xlp.xml4.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP4) - @m.x2.xsp4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp4.X) - v(x2.TP4) - @m.x2.xsp4.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t4_p_v = $&vt"
 echo "op_t4_p_margin_v = $&m"
 echo "op_cas4_p_margin_v = $&mc"
 let vt = v(x2.TP5)
 let m = v(x2.TP5) - v(x2.xlp.N5) - @m.x2.xlp.xml5.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP5) - @m.x2.xsp5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp5.X) - v(x2.TP5) - @m.x2.xsp5.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t5_p_v = $&vt"
 echo "op_t5_p_margin_v = $&m"
 echo "op_cas5_p_margin_v = $&mc"
 let vt = v(x2.TP6)
 let m = v(x2.TP6) - v(x2.xlp.N6) - @m.x2.xlp.xml6.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP6) - @m.x2.xsp6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp6.X) - v(x2.TP6) - @m.x2.xsp6.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t6_p_v = $&vt"
 echo "op_t6_p_margin_v = $&m"
 echo "op_cas6_p_margin_v = $&mc"
 let vt = v(x2.TP7)
 let m = v(x2.TP7) - v(x2.xlp.N7) - @m.x2.xlp.xml7.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCP) - v(x2.TP7) - @m.x2.xsp7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsp7.X) - v(x2.TP7) - @m.x2.xsp7.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t7_p_v = $&vt"
 echo "op_t7_p_margin_v = $&m"
 echo "op_cas7_p_margin_v = $&mc"
@@ -117,43 +117,43 @@ echo "op_a_n_v = $&va"
 echo "op_a_n_margin_v = $&m"
 let vt = v(x2.TN1)
 let m = v(x2.TN1) - v(x2.AN) - @m.x2.xln.xml1.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN1) - @m.x2.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn1.X) - v(x2.TN1) - @m.x2.xsn1.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t1_n_v = $&vt"
 echo "op_t1_n_margin_v = $&m"
 echo "op_cas1_n_margin_v = $&mc"
 let vt = v(x2.TN2)
 let m = v(x2.TN2) - v(x2.xln.N2) - @m.x2.xln.xml2.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN2) - @m.x2.xsn2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn2.X) - v(x2.TN2) - @m.x2.xsn2.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t2_n_v = $&vt"
 echo "op_t2_n_margin_v = $&m"
 echo "op_cas2_n_margin_v = $&mc"
 let vt = v(x2.TN3)
 let m = v(x2.TN3) - v(x2.xln.N3) - @m.x2.xln.xml3.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN3) - @m.x2.xsn3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn3.X) - v(x2.TN3) - @m.x2.xsn3.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t3_n_v = $&vt"
 echo "op_t3_n_margin_v = $&m"
 echo "op_cas3_n_margin_v = $&mc"
 let vt = v(x2.TN4)
 let m = v(x2.TN4) - v(x2.xln.N4) - @m.x2.xln.xml4.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN4) - @m.x2.xsn4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn4.X) - v(x2.TN4) - @m.x2.xsn4.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t4_n_v = $&vt"
 echo "op_t4_n_margin_v = $&m"
 echo "op_cas4_n_margin_v = $&mc"
 let vt = v(x2.TN5)
 let m = v(x2.TN5) - v(x2.xln.N5) - @m.x2.xln.xml5.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN5) - @m.x2.xsn5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn5.X) - v(x2.TN5) - @m.x2.xsn5.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t5_n_v = $&vt"
 echo "op_t5_n_margin_v = $&m"
 echo "op_cas5_n_margin_v = $&mc"
 let vt = v(x2.TN6)
 let m = v(x2.TN6) - v(x2.xln.N6) - @m.x2.xln.xml6.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN6) - @m.x2.xsn6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn6.X) - v(x2.TN6) - @m.x2.xsn6.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t6_n_v = $&vt"
 echo "op_t6_n_margin_v = $&m"
 echo "op_cas6_n_margin_v = $&mc"
 let vt = v(x2.TN7)
 let m = v(x2.TN7) - v(x2.xln.N7) - @m.x2.xln.xml7.msky130_fd_pr__nfet_01v8[vdsat]
-let mc = v(ACCN) - v(x2.TN7) - @m.x2.xsn7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc = v(x2.xsn7.X) - v(x2.TN7) - @m.x2.xsn7.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_t7_n_v = $&vt"
 echo "op_t7_n_margin_v = $&m"
 echo "op_cas7_n_margin_v = $&mc"

@@ -23,23 +23,23 @@ VSTIMN stim_n 0 30
 + v(xdut.xthp.x) v(xdut.xthp.d) v(xdut.xthp.e)
 + @m.xdut.xthp.xmmem.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xthp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xthp.xmcas2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp1) @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp2) @m.xdut.xdac.xsp2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp3) @m.xdut.xdac.xsp3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp4) @m.xdut.xdac.xsp4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp5) @m.xdut.xdac.xsp5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp6) @m.xdut.xdac.xsp6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tp7) @m.xdut.xdac.xsp7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ v(xdut.xdac.tp1) v(xdut.xdac.xsp1.x) @m.xdut.xdac.xsp1.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tp2) v(xdut.xdac.xsp2.x) @m.xdut.xdac.xsp2.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tp3) v(xdut.xdac.xsp3.x) @m.xdut.xdac.xsp3.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tp4) v(xdut.xdac.xsp4.x) @m.xdut.xdac.xsp4.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tp5) v(xdut.xdac.xsp5.x) @m.xdut.xdac.xsp5.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tp6) v(xdut.xdac.xsp6.x) @m.xdut.xdac.xsp6.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tp7) v(xdut.xdac.xsp7.x) @m.xdut.xdac.xsp7.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 + v(xdut.xthn.x) v(xdut.xthn.d) v(xdut.xthn.e)
 + @m.xdut.xthn.xmmem.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xthn.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xthn.xmcas2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn1) @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn2) @m.xdut.xdac.xsn2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn3) @m.xdut.xdac.xsn3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn4) @m.xdut.xdac.xsn4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn5) @m.xdut.xdac.xsn5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn6) @m.xdut.xdac.xsn6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ v(xdut.xdac.tn7) @m.xdut.xdac.xsn7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ v(xdut.xdac.tn1) v(xdut.xdac.xsn1.x) @m.xdut.xdac.xsn1.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tn2) v(xdut.xdac.xsn2.x) @m.xdut.xdac.xsn2.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tn3) v(xdut.xdac.xsn3.x) @m.xdut.xdac.xsn3.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tn4) v(xdut.xdac.xsn4.x) @m.xdut.xdac.xsn4.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tn5) v(xdut.xdac.xsn5.x) @m.xdut.xdac.xsn5.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tn6) v(xdut.xdac.xsn6.x) @m.xdut.xdac.xsn6.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xdac.tn7) v(xdut.xdac.xsn7.x) @m.xdut.xdac.xsn7.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -74,38 +74,45 @@ echo "node_p_v = $&node_p"
 echo "sink_p_drain_v = $&sink_d_p"
 echo "sink_p_margin_v = $&sink_margin_p"
 meas tran term_p1 find v(xdut.xdac.tp1) at=$&t_low
-meas tran cas_sat_p1 find @m.xdut.xdac.xsp1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p1 = node_p - term_p1 - cas_sat_p1
+meas tran cas_sat_p1 find @m.xdut.xdac.xsp1.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p1 find v(xdut.xdac.xsp1.x) at=$&t_low
+let margin_p1 = drain_p1 - term_p1 - cas_sat_p1
 echo "steer p1: terminal $&term_p1 V, cascode margin $&margin_p1 V"
 let cascode_margin = min(cascode_margin, margin_p1)
 meas tran term_p2 find v(xdut.xdac.tp2) at=$&t_low
-meas tran cas_sat_p2 find @m.xdut.xdac.xsp2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p2 = node_p - term_p2 - cas_sat_p2
+meas tran cas_sat_p2 find @m.xdut.xdac.xsp2.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p2 find v(xdut.xdac.xsp2.x) at=$&t_low
+let margin_p2 = drain_p2 - term_p2 - cas_sat_p2
 echo "steer p2: terminal $&term_p2 V, cascode margin $&margin_p2 V"
 let cascode_margin = min(cascode_margin, margin_p2)
 meas tran term_p3 find v(xdut.xdac.tp3) at=$&t_low
-meas tran cas_sat_p3 find @m.xdut.xdac.xsp3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p3 = node_p - term_p3 - cas_sat_p3
+meas tran cas_sat_p3 find @m.xdut.xdac.xsp3.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p3 find v(xdut.xdac.xsp3.x) at=$&t_low
+let margin_p3 = drain_p3 - term_p3 - cas_sat_p3
 echo "steer p3: terminal $&term_p3 V, cascode margin $&margin_p3 V"
 let cascode_margin = min(cascode_margin, margin_p3)
 meas tran term_p4 find v(xdut.xdac.tp4) at=$&t_low
-meas tran cas_sat_p4 find @m.xdut.xdac.xsp4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p4 = node_p - term_p4 - cas_sat_p4
+meas tran cas_sat_p4 find @m.xdut.xdac.xsp4.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p4 find v(xdut.xdac.xsp4.x) at=$&t_low
+let margin_p4 = drain_p4 - term_p4 - cas_sat_p4
 echo "steer p4: terminal $&term_p4 V, cascode margin $&margin_p4 V"
 let cascode_margin = min(cascode_margin, margin_p4)
 meas tran term_p5 find v(xdut.xdac.tp5) at=$&t_low
-meas tran cas_sat_p5 find @m.xdut.xdac.xsp5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p5 = node_p - term_p5 - cas_sat_p5
+meas tran cas_sat_p5 find @m.xdut.xdac.xsp5.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p5 find v(xdut.xdac.xsp5.x) at=$&t_low
+let margin_p5 = drain_p5 - term_p5 - cas_sat_p5
 echo "steer p5: terminal $&term_p5 V, cascode margin $&margin_p5 V"
 let cascode_margin = min(cascode_margin, margin_p5)
 meas tran term_p6 find v(xdut.xdac.tp6) at=$&t_low
-meas tran cas_sat_p6 find @m.xdut.xdac.xsp6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p6 = node_p - term_p6 - cas_sat_p6
+meas tran cas_sat_p6 find @m.xdut.xdac.xsp6.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p6 find v(xdut.xdac.xsp6.x) at=$&t_low
+let margin_p6 = drain_p6 - term_p6 - cas_sat_p6
 echo "steer p6: terminal $&term_p6 V, cascode margin $&margin_p6 V"
 let cascode_margin = min(cascode_margin, margin_p6)
 meas tran term_p7 find v(xdut.xdac.tp7) at=$&t_low
-meas tran cas_sat_p7 find @m.xdut.xdac.xsp7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_p7 = node_p - term_p7 - cas_sat_p7
+meas tran cas_sat_p7 find @m.xdut.xdac.xsp7.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_p7 find v(xdut.xdac.xsp7.x) at=$&t_low
+let margin_p7 = drain_p7 - term_p7 - cas_sat_p7
 echo "steer p7: terminal $&term_p7 V, cascode margin $&margin_p7 V"
 let cascode_margin = min(cascode_margin, margin_p7)
 meas tran th_x_p find v(xdut.xthp.x) at=$&t_low
@@ -126,38 +133,45 @@ echo "node_n_v = $&node_n"
 echo "sink_n_drain_v = $&sink_d_n"
 echo "sink_n_margin_v = $&sink_margin_n"
 meas tran term_n1 find v(xdut.xdac.tn1) at=$&t_low
-meas tran cas_sat_n1 find @m.xdut.xdac.xsn1.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n1 = node_n - term_n1 - cas_sat_n1
+meas tran cas_sat_n1 find @m.xdut.xdac.xsn1.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n1 find v(xdut.xdac.xsn1.x) at=$&t_low
+let margin_n1 = drain_n1 - term_n1 - cas_sat_n1
 echo "steer n1: terminal $&term_n1 V, cascode margin $&margin_n1 V"
 let cascode_margin = min(cascode_margin, margin_n1)
 meas tran term_n2 find v(xdut.xdac.tn2) at=$&t_low
-meas tran cas_sat_n2 find @m.xdut.xdac.xsn2.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n2 = node_n - term_n2 - cas_sat_n2
+meas tran cas_sat_n2 find @m.xdut.xdac.xsn2.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n2 find v(xdut.xdac.xsn2.x) at=$&t_low
+let margin_n2 = drain_n2 - term_n2 - cas_sat_n2
 echo "steer n2: terminal $&term_n2 V, cascode margin $&margin_n2 V"
 let cascode_margin = min(cascode_margin, margin_n2)
 meas tran term_n3 find v(xdut.xdac.tn3) at=$&t_low
-meas tran cas_sat_n3 find @m.xdut.xdac.xsn3.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n3 = node_n - term_n3 - cas_sat_n3
+meas tran cas_sat_n3 find @m.xdut.xdac.xsn3.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n3 find v(xdut.xdac.xsn3.x) at=$&t_low
+let margin_n3 = drain_n3 - term_n3 - cas_sat_n3
 echo "steer n3: terminal $&term_n3 V, cascode margin $&margin_n3 V"
 let cascode_margin = min(cascode_margin, margin_n3)
 meas tran term_n4 find v(xdut.xdac.tn4) at=$&t_low
-meas tran cas_sat_n4 find @m.xdut.xdac.xsn4.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n4 = node_n - term_n4 - cas_sat_n4
+meas tran cas_sat_n4 find @m.xdut.xdac.xsn4.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n4 find v(xdut.xdac.xsn4.x) at=$&t_low
+let margin_n4 = drain_n4 - term_n4 - cas_sat_n4
 echo "steer n4: terminal $&term_n4 V, cascode margin $&margin_n4 V"
 let cascode_margin = min(cascode_margin, margin_n4)
 meas tran term_n5 find v(xdut.xdac.tn5) at=$&t_low
-meas tran cas_sat_n5 find @m.xdut.xdac.xsn5.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n5 = node_n - term_n5 - cas_sat_n5
+meas tran cas_sat_n5 find @m.xdut.xdac.xsn5.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n5 find v(xdut.xdac.xsn5.x) at=$&t_low
+let margin_n5 = drain_n5 - term_n5 - cas_sat_n5
 echo "steer n5: terminal $&term_n5 V, cascode margin $&margin_n5 V"
 let cascode_margin = min(cascode_margin, margin_n5)
 meas tran term_n6 find v(xdut.xdac.tn6) at=$&t_low
-meas tran cas_sat_n6 find @m.xdut.xdac.xsn6.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n6 = node_n - term_n6 - cas_sat_n6
+meas tran cas_sat_n6 find @m.xdut.xdac.xsn6.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n6 find v(xdut.xdac.xsn6.x) at=$&t_low
+let margin_n6 = drain_n6 - term_n6 - cas_sat_n6
 echo "steer n6: terminal $&term_n6 V, cascode margin $&margin_n6 V"
 let cascode_margin = min(cascode_margin, margin_n6)
 meas tran term_n7 find v(xdut.xdac.tn7) at=$&t_low
-meas tran cas_sat_n7 find @m.xdut.xdac.xsn7.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_low
-let margin_n7 = node_n - term_n7 - cas_sat_n7
+meas tran cas_sat_n7 find @m.xdut.xdac.xsn7.xmc.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_low
+meas tran drain_n7 find v(xdut.xdac.xsn7.x) at=$&t_low
+let margin_n7 = drain_n7 - term_n7 - cas_sat_n7
 echo "steer n7: terminal $&term_n7 V, cascode margin $&margin_n7 V"
 let cascode_margin = min(cascode_margin, margin_n7)
 meas tran th_x_n find v(xdut.xthn.x) at=$&t_low
