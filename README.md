@@ -174,6 +174,7 @@ CLK has 1 ns edges through 100 Ohm.
 | comparator_threshold | the decision threshold, referred to the node currents, by bisecting a test current between the nodes in one hold of the track-and-holds at 10 uA nodes and in another at 40 uA |
 | comparator_loop | loop gain of an inverter-feedback stage with a follower conducting, opened at the inverter gate |
 | memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates |
+| bias_loop | loop gain of the bias loop that the IREF pin closes, opened at the gates of the reference diode and of the pfet mirror reference, in the TRACK cycle while the comparator learns |
 | supply | one conversion with both inputs at 30 uA after one warm-up conversion, logic as standard cells |
 | startup | a 10 us supply ramp, reset release, and the first conversion at the centre of code 190 |
 | th_loop | loop gain of the track-and-hold in track, opened at the input switch, at 10 and 30 uA |
