@@ -3,9 +3,10 @@
 .include ../circuits/ladder.sp
 .include ../circuits/steer.sp
 .include ../circuits/dac.sp
+.include ../circuits/comparator.sp
 
-* stand-in for the comparator nodes, which hold ACCP and ACCN near their trip point
-.param vacc=0.9
+* node current at which the comparator sets the accumulator level
+.param icm=30u
 
 * tight tolerances and gear integration, because the settling figure resolves 10 nA out of 20 uA and
 * trapezoidal integration rings in the current of a voltage source driving a capacitive node
@@ -19,9 +20,19 @@ IREF 0 IREF 20u
 RREF IREF 0 100Meg
 CREF IREF 0 1p
 
-* accumulator nodes
-VACCP ACCP 0 {vacc}
-VACCN ACCN 0 {vacc}
+* accumulator nodes, held at the comparator's level once it is known
+VACCP ACCP 0 1
+VACCN ACCN 0 1
+
+* comparator in its learning state on nodes of its own, which sets the level that the accumulator
+* nodes take in the converter at this corner
+VPS PH_SAMPLE 0 {vdd}
+VPC PH_COMPARE 0 0
+VST STROBE 0 0
+XCMP HOLDP HOLDN PH_SAMPLE PH_COMPARE STROBE CMP VDD 0 comparator
+CCMP CMP 0 10f
+IHOLDP HOLDP 0 {icm}
+IHOLDN HOLDN 0 {icm}
 
 * steering enables, stand-ins for the logic bridge outputs: all legs on, all off at 50 ns, then one leg after the other
 VEN_P1 EDRV_P1 0 PWL(0 {vdd} 50n {vdd} 51n 0 800n 0 801n {vdd})
@@ -62,6 +73,14 @@ CVCN VCN 0 50f
 
 .control
 set num_threads=1
+
+* take the accumulator level from the comparator
+op
+let level = v(HOLDP)
+set level = $&level
+echo "acc_v = $level"
+alter VACCP dc = $level
+alter VACCN dc = $level
 
 * report operating point with every leg on its node
 op

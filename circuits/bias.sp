@@ -28,9 +28,10 @@ XMRL7B RM7 VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps
 XMRTA TR VGL RMT VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRTB RMT VGL R7 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same units and connection as the dac ladders
-XMRC IREF VCS TR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
+XMRC IREF VCSR TR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 * replica of the terminal cascodes, 128 units at the full ladder current, so TR sits at the leg terminal
-* voltage
+* voltage. Its gate has a reference of its own (VCSR), because the decoupling that VCS needs would put a
+* pole into the loop that the IREF pin closes through this device.
 
 * diode connection from the pin to the mirror gate
 XMTN VBN VDD IREF VBN sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,7 +48,8 @@ XMP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=
 XMP1 VGL PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * one to one, about 5 uA into the VGL stack
 XMP2 VCS PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* one to one, about 5 uA into the terminal reference
+XMP4 VCSR PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* one to one, about 5 uA into each terminal reference
 XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=52.8 L=2 ad=15.31 as=15.31 pd=106.18 ps=106.18
 * about 20 uA into the VCN diode, for about 12 kOhm at VCN
 
@@ -76,7 +78,18 @@ XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=1
 XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCCS1 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCS2 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* about 3.6 pF holds VCS against the cascode drains' steps
+XCCS3 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCS4 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* about 7 pF holds VCS when the cascode drains step; without it the kick returns through the high
+* impedance at TAP and the legs take over 100 ns to settle to 10 nA at slow
+
+* replica cascode gate reference, the same stack again
+XMCRR VCSR VCSR TAPR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMQR1 TAPR VGL QR1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=8 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMQR2 QR1 VGL QR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQR3 QR2 VGL QR3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQR4 QR3 VGL QR4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQR5 QR4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * track-and-hold cascode gate
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=5.18 ps=5.18
@@ -112,4 +125,10 @@ Cw_Q1 Q1 VSS 2f
 Cw_Q2 Q2 VSS 2f
 Cw_Q3 Q3 VSS 2f
 Cw_Q4 Q4 VSS 2f
+Cw_TAPR TAPR VSS 5f
+Cw_QR1 QR1 VSS 2f
+Cw_QR2 QR2 VSS 2f
+Cw_QR3 QR3 VSS 2f
+Cw_QR4 QR4 VSS 2f
+Cw_VCSR VCSR VSS 10f
 .ends
