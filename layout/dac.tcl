@@ -8,18 +8,19 @@ set unit_l 13
 set construction series
 set dummies 1
 
-# Steering cascode fingers (W L), the finger count of each leg, and of the termination cascode
-set cascode_w 0.5
-set cascode_l 1
-set cascode_fingers {1 64 2 32 3 16 4 8 5 4 6 2 7 1}
-set termination_fingers 1
-set fingers_per_row 16
+# Terminal cascode unit (W L), the units of each leg and of the termination, and the most units in a row
+set cascode_w 1
+set cascode_l 2
+set cascode_units {1 64 2 32 3 16 4 8 5 4 6 2 7 1}
+set termination_units 1
+set units_per_row 16
 
 # Dump supply pfet (W L)
 set dump_supply {16 1}
 
-# Steering drivers (W L)
+# Steering switches and their drivers (W L)
 set driver {
+    switch {2 0.15}
     inv_n {0.42 0.15} inv_p {0.84 0.15}
     pull_up {2 0.35} pull_down {0.42 4}
 }
@@ -35,6 +36,9 @@ if {[info exists env(DAC_GDS)]} {set output $env(DAC_GDS)}
 # Geometry
 set grid 0.005
 set track_pitch 0.8
+set shield_pitch 2.0
+set cell_gap 8.5
+set node_jog 1.0
 set riser_width 0.2
 
 proc snapv {value} {
@@ -226,7 +230,7 @@ foreach side {P N} {
     for {set k 1} {$k <= 7} {incr k} {lappend leg_nets T$side$k}
     lappend leg_nets T${side}T
 }
-lappend leg_nets DUMP
+lappend leg_nets VCS
 
 set ring_y 0.0
 set sink_y 3.0
@@ -282,220 +286,165 @@ foreach side $order {
     set sx [expr {$sx + $sink_pitch}]
 }
 
-# Steering cell: cascode pocket, then the drivers in the substrate, then the pfets in their wells
+# Steering cells: the terminal cascode units in rows, the switches and drivers above them
 
-# Draw one row of cascode fingers with its lower left corner at x y. Returns the centres of its
-# source and drain strips, the source strips first, and the centre of its gate contacts.
-proc finger_row {x y fingers} {
-    global devices cascode_w cascode_l
-    incr devices
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt M$devices w $cascode_w l $cascode_l nf $fingers m 1 guard 0 topc 1 botc 0
+# Draw the cascode units of one leg in rows of fingers with the lower left corner at x y. Terminal bars
+# run under the rows and drain bars over them. The terminal and the gate leave downward and the drain
+# upward. Returns the right edge, the top and the x of the drain exit.
+proc cascode_block {x y units leg drain} {
+    global devices cascode_w cascode_l units_per_row
     set pitch [expr {$cascode_l + 0.29}]
-    set strips {}
-    for {set k 0} {$k <= $fingers} {incr k} {lappend strips [expr {$x + 0.145 + $k * $pitch}]}
-    return [list $strips [expr {$y + 0.13 + $cascode_w / 2.0}] [expr {$y + $cascode_w + 0.405}]]
-}
-
-# Join the strips of a finger row to the metal2 bars of the terminal (even strips) and the drain
-proc strap_row {strips y leg_bar drain_bar} {
-    set k 0
-    foreach sx $strips {
-        via1_at $sx $y
-        if {$k % 2 == 0} {set bar $leg_bar} else {set bar $drain_bar}
-        rect metal2 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $bar
-        incr k
-    }
-}
-
-# Cascode pocket: pairs of finger rows, the dump cascode below the shared terminal bar and the node
-# cascode above it, in an isolated p-well whose body is the leg terminal.
-# node is {drain gate} of the node cascode, or empty; dump is {drain gate}.
-proc pocket {x y fingers leg node dump} {
-    global cascode_w cascode_l fingers_per_row
-    set height [expr {$cascode_w + 0.57}]
-    set pitch [expr {$cascode_l + 0.29}]
-    set margin 1.5
-    set inner_x [expr {$x + $margin}]
-    set inner_y [expr {$y + $margin}]
-    set pairs [expr {($fingers + $fingers_per_row - 1) / $fingers_per_row}]
-    set per_row [expr {($fingers + $pairs - 1) / $pairs}]
-    lassign $dump dump_net dump_gate
-    lassign $node node_net node_gate
-
-    set tap_x [expr {$inner_x + 0.21}]
-    set leg_x [expr {$inner_x + 1.2}]
-    set row_x [expr {$inner_x + 2.0}]
+    set rows [expr {($units + $units_per_row - 1) / $units_per_row}]
+    set per_row [expr {($units + $rows - 1) / $rows}]
+    set leg_x [expr {$x + 0.15}]
+    set row_x [expr {$x + 0.6}]
+    set drain_x [expr {$row_x + 0.6}]
     set row_end [expr {$row_x + 0.145 + $per_row * $pitch}]
-    set far_tap_x [expr {$row_end + 0.75}]
-    set node_gate_x [expr {$row_end + 1.5}]
-    set dump_gate_x [expr {$row_end + 2.3}]
-    set dump_x [expr {$row_x + 0.6}]
-    set node_x [expr {$row_end - 0.6}]
+    set gate_x [expr {$row_end + 0.6}]
 
-    set base $inner_y
-    set left $fingers
-    set bars {}
-    for {set pair 0} {$pair < $pairs} {incr pair} {
+    set base $y
+    set left $units
+    set levels {}
+    for {set row 0} {$row < $rows} {incr row} {
         set count [expr {min($per_row, $left)}]
         set left [expr {$left - $count}]
         set row_right [expr {$row_x + 0.145 + $count * $pitch + 0.13}]
+        set leg_bar [expr {$base + 0.2}]
+        set row_y [expr {$base + 0.55}]
+        set drain_bar [expr {$row_y + $cascode_w + 0.92}]
+        set gate_y [expr {$row_y + $cascode_w + 0.405}]
 
-        # Dump cascode row and its bars
-        set dump_bar [expr {$base + 0.2}]
-        rect metal2 [expr {$row_x + 0.015}] $base $row_right [expr {$base + 0.4}]
-        set y1 [expr {$base + 0.55}]
-        lassign [finger_row $row_x $y1 $count] strips strip_y gate_y
-        set leg_bar [expr {$y1 + $height + 0.35}]
-        rect metal2 $tap_x [expr {$leg_bar - 0.2}] $row_right [expr {$leg_bar + 0.2}]
-        via1_at $tap_x $leg_bar
-        strap_row $strips $strip_y $leg_bar $dump_bar
-        rect metal1 [expr {$row_x + 0.31}] [expr {$gate_y - 0.115}] [expr {$dump_gate_x + 0.13}] [expr {$gate_y + 0.115}]
-        via1_at $dump_gate_x $gate_y
-        lappend bars dump $dump_bar leg $leg_bar dump_gate $gate_y
-        set top [expr {$leg_bar + 0.2}]
+        # one row of fingers
+        incr devices
+        box ${row_x}um ${row_y}um ${row_x}um ${row_y}um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 M$devices w $cascode_w l $cascode_l nf $count m 1 guard 0 topc 1 botc 0
 
-        # Node cascode row above the terminal bar
-        if {$node != ""} {
-            set y2 [expr {$y1 + $height + 0.6}]
-            lassign [finger_row $row_x $y2 $count] strips strip_y gate_y
-            set node_bar [expr {$y2 + $height + 0.35}]
-            rect metal2 [expr {$row_x + 0.015}] [expr {$node_bar - 0.2}] $row_right [expr {$node_bar + 0.2}]
-            strap_row $strips $strip_y $leg_bar $node_bar
-            rect metal1 [expr {$row_x + 0.31}] [expr {$gate_y - 0.115}] [expr {$node_gate_x + 0.13}] [expr {$gate_y + 0.115}]
-            via1_at $node_gate_x $gate_y
-            lappend bars node $node_bar node_gate $gate_y
-            set top [expr {$node_bar + 0.2}]
+        # strap the strips to the terminal bar (even) and the drain bar (odd)
+        rect metal2 $x [expr {$leg_bar - 0.2}] $row_right [expr {$leg_bar + 0.2}]
+        rect metal2 [expr {$row_x + 0.015}] [expr {$drain_bar - 0.2}] $row_right [expr {$drain_bar + 0.2}]
+        set mid [expr {$row_y + 0.13 + $cascode_w / 2.0}]
+        for {set strip 0} {$strip <= $count} {incr strip} {
+            set strip_x [expr {$row_x + 0.145 + $strip * $pitch}]
+            via1_at $strip_x $mid
+            if {$strip % 2 == 0} {set bar $leg_bar} else {set bar $drain_bar}
+            rect metal2 [expr {$strip_x - 0.13}] $mid [expr {$strip_x + 0.13}] $bar
         }
-        set base [expr {$top + 0.35}]
+
+        # gate bar out to the gate column
+        rect metal1 [expr {$row_x + 0.31}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.115}]
+        via1_at $gate_x $gate_y
+        lappend levels [list $leg_bar $drain_bar $gate_y]
+        set base [expr {$drain_bar + 0.55}]
     }
 
-    # Join the pairs: terminal and gates on metal2 columns, drains on metal3 columns
-    set first [dict create]
-    set last [dict create]
-    foreach {kind level} $bars {
-        if {![dict exists $first $kind]} {dict set first $kind $level}
-        dict set last $kind $level
-    }
-    rect metal2 [expr {$leg_x - 0.15}] [expr {[dict get $first leg] - 0.2}] [expr {$leg_x + 0.15}] [expr {[dict get $last leg] + 0.2}]
-    rect metal2 [expr {$dump_gate_x - 0.13}] [dict get $first dump_gate] [expr {$dump_gate_x + 0.13}] [dict get $last dump_gate]
-    if {$pairs > 1} {
-        foreach {kind level} $bars {
-            if {$kind == "dump"} {via2_at $dump_x $level}
-        }
-        rect metal3 [expr {$dump_x - 0.15}] [dict get $first dump] [expr {$dump_x + 0.15}] [dict get $last dump]
-    }
-    if {$node != ""} {
-        rect metal2 [expr {$node_gate_x - 0.13}] [dict get $first node_gate] [expr {$node_gate_x + 0.13}] [dict get $last node_gate]
-    }
-    if {$node != "" && $pairs > 1} {
-        foreach {kind level} $bars {
-            if {$kind == "node"} {via2_at $node_x $level}
-        }
-        rect metal3 [expr {$node_x - 0.15}] [dict get $first node] [expr {$node_x + 0.15}] [dict get $last node]
+    # join the rows: terminal and gate on metal2 columns, drain on a metal3 column
+    lassign [lindex $levels 0] first_leg first_drain first_gate
+    lassign [lindex $levels end] last_leg last_drain last_gate
+    rect metal2 $x [expr {$first_leg - 0.2}] [expr {$x + 0.3}] [expr {$last_leg + 0.2}]
+    rect metal2 [expr {$gate_x - 0.13}] $first_gate [expr {$gate_x + 0.13}] $last_gate
+    if {$rows > 1} {
+        foreach level $levels {via2_at $drain_x [lindex $level 1]}
+        rect metal3 [expr {$drain_x - 0.15}] $first_drain [expr {$drain_x + 0.15}] $last_drain
     }
 
-    # Exits: terminal and dump down, gates and node up
-    pin $leg $leg_x [dict get $first leg] metal2
-    pin $dump_net $dump_x [dict get $first dump] metal2
-    pin $dump_gate $dump_gate_x [dict get $last dump_gate] metal2
-    if {$node != ""} {
-        pin $node_net $node_x [dict get $last node] metal2
-        pin $node_gate $node_gate_x [dict get $last node_gate] metal2
-    }
-
-    # Body tap on the terminal, along the rows
-    set tap_bottom [dict get $first leg]
-    set tap_top [dict get $last leg]
-    tap p "" $tap_x [expr {($tap_bottom + $tap_top) / 2.0}] [expr {max(0.6, $tap_top - $tap_bottom + 0.4)}]
-    # Add a second tap beyond the rows, on local interconnect only because the gate bars cross it, so
-    # that no finger is more than 15 um from a tap
-    set tap_length [expr {max(0.6, $tap_top - $tap_bottom + 0.4)}]
-    set tap_middle [expr {($tap_bottom + $tap_top) / 2.0}]
-    set half [expr {$tap_length / 2.0}]
-    rect psd [expr {$far_tap_x - 0.205}] [expr {$tap_middle - $half - 0.12}] [expr {$far_tap_x + 0.205}] [expr {$tap_middle + $half + 0.12}]
-    rect locali [expr {$far_tap_x - 0.085}] [expr {$tap_middle - $half - 0.08}] [expr {$far_tap_x + 0.085}] [expr {$tap_middle + $half + 0.08}]
-    rect psc [expr {$far_tap_x - 0.085}] [expr {$tap_middle - $half}] [expr {$far_tap_x + 0.085}] [expr {$tap_middle + $half}]
-
-    set right [expr {$dump_gate_x + 0.2 + $margin}]
-    set top [expr {$top + $margin}]
-    box ${x}um ${y}um ${right}um ${top}um
-    sky130::deep_nwell_draw
-    # Tie the ring to VDD along its top side
-    set ry [expr {$top + 0.03}]
-    rect metal1 [expr {$x + 0.3}] [expr {$ry - 0.115}] [expr {$right - 0.3}] [expr {$ry + 0.115}]
-    rect mcon [expr {$x + 0.4}] [expr {$ry - 0.085}] [expr {$right - 0.4}] [expr {$ry + 0.085}]
-    pin VDD [expr {$x + 0.8}] $ry
-    return [list [expr {$right + 0.43}] [expr {$top + 0.43}]]
+    pin $leg $leg_x $first_leg metal2
+    pin VCS $gate_x $first_gate metal2
+    pin $drain $drain_x $last_drain metal2
+    return [list [expr {$gate_x + 0.2}] [expr {$last_drain + 0.2}] $drain_x]
 }
 
-proc steer_cell {x y side k fingers} {
-    global driver
-    set leg T$side$k
-    set en EN_$side$k
-    lassign [pocket $x $y $fingers $leg [list ACC$side GA_$side$k] [list DUMP GD_$side$k]] right
-    # Keep the drivers and wells 4.5 um from the deep n-well
-    set dx [expr {$right + 4.6}]
-    set dy [expr {$y + 1.5}]
-    lassign [dict get $driver pull_down] w l
-    lassign [mos nfet_01v8 $dx $dy $w $l GA_$side$k ENB_$side$k VSS] width
+proc steer_cell {x y side k units} {
+    global driver pins cell_gap node_jog
+    set cell $side$k
+    set en EN_$cell
+    lassign [cascode_block $x $y $units T$cell X_$cell] block_right top drain_x
+    set dy [expr {$top + 0.8}]
+
+    # Draw the node switch with its node strip on the left, so that the node riser crosses none of the
+    # cell's own tracks
+    lassign [dict get $driver switch] w l
+    set dx [expr {$drain_x - 0.585}]
+    lassign [mos nfet_01v8_lvt $dx $dy $w $l X_$cell GA_$cell ACC$side] width
+
+    # Jog the node exit left, away from the switch gate riser
+    lassign [lindex $pins(ACC$side) end] node_x node_y
+    set jog_x [snapv [expr {$node_x - $node_jog}]]
+    rect metal1 [expr {$jog_x - 0.13}] [expr {$node_y - 0.115}] $node_x [expr {$node_y + 0.115}]
+    set pins(ACC$side) [lreplace $pins(ACC$side) end end [list $jog_x $node_y metal1]]
     set dx [expr {$dx + $width + 0.9}]
-    lassign [mos nfet_01v8 $dx $dy $w $l GD_$side$k $en VSS] width
+    lassign [mos nfet_01v8_lvt $dx $dy $w $l DUMP GD_$cell X_$cell] width
+    set dx [expr {$dx + $width + 0.6}]
+
+    # Join the cascode drain to both switches under the node switch gate, so that X needs no track
+    lassign $pins(X_$cell) exit node_side dump_side
+    lassign $exit exit_x exit_y
+    lassign $node_side node_x switch_y
+    lassign $dump_side dump_x
+    via1_at $node_x $switch_y
+    via1_at $dump_x $switch_y
+    riser X_$cell $exit_x $exit_y $switch_y
+    rect metal2 [expr {$node_x - 0.13}] [expr {$switch_y - 0.13}] [expr {$dump_x + 0.13}] [expr {$switch_y + 0.13}]
+    unset pins(X_$cell)
+    tap p VSS $dx [expr {$dy + 0.65}] 0.6
+    set dx [expr {$dx + 0.9}]
+
+    # pull-downs and inverter nfet
+    lassign [dict get $driver pull_down] w l
+    lassign [mos nfet_01v8 $dx $dy $w $l GA_$cell ENB_$cell VSS] width
+    set dx [expr {$dx + $width + 0.9}]
+    lassign [mos nfet_01v8 $dx $dy $w $l GD_$cell $en VSS] width
     set dx [expr {$dx + $width + 0.9}]
     lassign [dict get $driver inv_n] w l
-    lassign [mos nfet_01v8 $dx $dy $w $l ENB_$side$k $en VSS] width
-    set dx [expr {$dx + $width + 0.6}]
-    tap p VSS $dx [expr {$dy + 0.65}] 0.6
-    set dx [expr {$dx + 2.0}]
+    lassign [mos nfet_01v8 $dx $dy $w $l ENB_$cell $en VSS] width
+    set dx [expr {$dx + $width + 1.4}]
 
-    # Pull-ups in a well on VCL
+    # pull-ups and inverter pfet in one well on VDD
     set well_x $dx
+    set dx [expr {$dx + 0.5}]
     lassign [dict get $driver pull_up] w l
-    set dx [expr {$dx + 0.5}]
-    lassign [mos pfet_01v8_lvt $dx $dy $w $l GA_$side$k ENB_$side$k VCL] width
+    lassign [mos pfet_01v8 $dx $dy $w $l GA_$cell ENB_$cell VDD] width height
     set dx [expr {$dx + $width + 0.6}]
-    lassign [mos pfet_01v8_lvt $dx $dy $w $l GD_$side$k $en VCL] width height
-    set dx [expr {$dx + $width + 0.5}]
-    tap n VCL $dx [expr {$dy + $height / 2.0}] 0.6
-    set dx [expr {$dx + 0.5}]
-    rect nwell $well_x [expr {$dy - 0.3}] $dx [expr {$dy + $height + 0.3}]
-    set dx [expr {$dx + 1.4}]
-
-    # Inverter pfet in a well on VDD
-    set well_x $dx
+    lassign [mos pfet_01v8 $dx $dy $w $l GD_$cell $en VDD] width
+    set dx [expr {$dx + $width + 0.6}]
     lassign [dict get $driver inv_p] w l
-    set dx [expr {$dx + 0.5}]
-    lassign [mos pfet_01v8 $dx $dy $w $l ENB_$side$k $en VDD] width height
+    lassign [mos pfet_01v8 $dx $dy $w $l ENB_$cell $en VDD] width
     set dx [expr {$dx + $width + 0.5}]
     tap n VDD $dx [expr {$dy + $height / 2.0}] 0.6
     set dx [expr {$dx + 0.5}]
     rect nwell $well_x [expr {$dy - 0.3}] $dx [expr {$dy + $height + 0.3}]
-    return [expr {$dx + 4.7}]
+
+    # Keep the next node switch as far from this well as from any other neighbour, so that both nodes
+    # see the same surroundings
+    return [expr {max($dx, $block_right) + $cell_gap}]
 }
 
-# Place each steering cell at its leg, or just right of the cell before it
+# Drain strip of the ladder unit that drives a leg terminal
 proc leg_x {net} {
-    global row x0 pitch
+    global row x0 pitch unit_l
     set slot 0
     foreach unit $row {
-        if {[lindex $unit 0] == $net} {return [expr {$x0 + $slot * $pitch + $pitch - 1.2}]}
+        if {[lindex $unit 0] == $net} {return [expr {$x0 + $slot * $pitch + $unit_l + 0.435}]}
         incr slot
     }
     error "no unit drives $net"
 }
 
+# Place each P cell with its terminal over its leg, or just right of the cell before it. Each N cell
+# follows its P cell at one fixed distance, so that the two node tracks are copies of each other.
 set sx $x0
+set pair_pitch 0
 for {set k 1} {$k <= 7} {incr k} {
-    foreach side {P N} {
-        set sx [expr {max($sx, [leg_x T$side$k] - 3.0)}]
-        set sx [steer_cell $sx $steer_y $side $k [dict get $cascode_fingers $k]]
-    }
+    set units [dict get $cascode_units $k]
+    set px [expr {max($sx, [leg_x TP$k] - 0.15)}]
+    set pair_pitch [expr {max($pair_pitch, [steer_cell $px $steer_y P $k $units] - $px)}]
+    set sx [steer_cell [expr {$px + $pair_pitch}] $steer_y N $k $units]
 }
 foreach side {P N} {
-    set sx [expr {max($sx, [leg_x T${side}T] - 3.0)}]
-    lassign [pocket $sx $steer_y $termination_fingers T${side}T "" {DUMP VCL}] right
-    set sx [expr {$right + 6.4}]
+    set sx [expr {max($sx, [leg_x T${side}T] - 0.15)}]
+    lassign [cascode_block $sx $steer_y $termination_units T${side}T DUMP] right
+    set sx [expr {$right + 1.0}]
 }
+set sx [expr {$sx + 1.0}]
 
 # Dump supply, diode-connected, in its own well on VDD
 set well_x $sx
@@ -511,42 +460,59 @@ set block_right [expr {max($sx, $row_end) + 2.0}]
 set ring_left 1.0
 set ring_right [expr {$block_right + 1.0}]
 
-# Steering channel
-# Each accumulator track runs between two VSS shields, so that neither couples to a switching track
-# and both see the same neighbours
-set global_nets {SHIELD ACCP SHIELD ACCN SHIELD VDD VCL}
-set local_nets {GA GD ENB EN}
+# Steering channel, bottom to top: the cells' own nets, the supply and dump, then the nodes
 set steer_top 0
 foreach net [array names pins] {
     foreach point $pins($net) {set steer_top [expr {max($steer_top, [lindex $point 1])}]}
 }
 set track [expr {$steer_top + 1.5}]
-foreach net $global_nets {
-    if {$net == "SHIELD"} {
-        # Tie the shield to the guard ring at both ends
-        rect metal3 [expr {$ring_left - 0.165}] [expr {$track - 0.165}] [expr {$ring_right + 0.165}] [expr {$track + 0.165}]
-        foreach x [list $ring_left $ring_right] {
-            via1_at $x $track
-            via2_at $x $track
-        }
-    } else {
-        route $net $track
-        set track_of($net) $track
-    }
-    set track [expr {$track + $track_pitch}]
-}
-foreach prefix $local_nets {
+foreach prefix {GA GD ENB EN} {
     foreach net [array names pins ${prefix}_*] {route $net $track}
-    set track_of($prefix) $track
     set track [expr {$track + $track_pitch}]
 }
-set ring_top [expr {$track + 1.0}]
+foreach net {VDD DUMP} {
+    route $net $track
+    set track [expr {$track + $track_pitch}]
+}
 
-# Leg channel, the terminals of the legs and of the steering cells, and the dump
+# Each accumulator track runs between two VSS shields at a wide pitch, which keeps the switching tracks
+# away for little capacitance. Every node riser climbs to the upper node track, so that both nodes get
+# the same risers and crossings.
+set shield_y [expr {$track - $track_pitch + $shield_pitch}]
+set node_top [expr {$shield_y + 3 * $shield_pitch}]
+foreach net {ACCP ACCN} {
+    set node_track [expr {$shield_y + $shield_pitch}]
+    set xs {}
+    foreach point $pins($net) {
+        lassign $point x y
+        via1_at $x $y
+        riser $net $x $y [expr {$node_top + 0.185}]
+        via2_at $x $node_track
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [expr {[lindex $xs 0] - 0.165}] [expr {$node_track - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$node_track + 0.165}]
+    # Put the port at the middle of the track, where the comparator taps it
+    set label_at($net) [list metal3 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $node_track]
+    unset pins($net)
+    set shield_y [expr {$shield_y + 2 * $shield_pitch}]
+}
+
+# Shields tied to the guard ring at both ends
+foreach step {0 2 4} {
+    set y [expr {$node_top - (3 - $step) * $shield_pitch}]
+    rect metal3 [expr {$ring_left - 0.165}] [expr {$y - 0.165}] [expr {$ring_right + 0.165}] [expr {$y + 0.165}]
+    foreach x [list $ring_left $ring_right] {
+        via1_at $x $y
+        via2_at $x $y
+    }
+}
+set ring_top [expr {$node_top + $shield_pitch + 1.0}]
+
+# Leg channel: the leg terminals and the cascode gate bias
 set track $leg_y0
 foreach net $leg_nets {
     route $net $track
-    set track_of($net) $track
     set track [expr {$track + $track_pitch}]
 }
 
@@ -554,7 +520,6 @@ foreach net $leg_nets {
 set track $node_y0
 foreach net [concat VBN AP AN [lsearch -all -inline -not -regexp $node_nets {^A[PN]$}]] {
     route $net $track
-    set track_of($net) $track
     set track [expr {$track + $track_pitch}]
 }
 
@@ -564,10 +529,11 @@ tap p "" $ring_right [expr {($ring_y + $ring_top) / 2.0}] [expr {$ring_top - $ri
 tap p "" [expr {($ring_left + $ring_right) / 2.0}] $ring_y [expr {$ring_right - $ring_left}] 0
 tap p "" [expr {($ring_left + $ring_right) / 2.0}] $ring_top [expr {$ring_right - $ring_left}] 0
 
-# Substrate taps along the ladder row and the sinks, within the latch-up distance of every device
+# Substrate taps along the sinks, the ladder row and the steering row, within the latch-up distance of
+# every device
 set ring_middle [expr {($ring_left + $ring_right) / 2.0}]
 set ring_length [expr {$ring_right - $ring_left}]
-foreach y [list [expr {$sink_y - 0.6}] [expr {$sink_y + $sink_h + 0.6}] [expr {$ladder_y - 0.6}] [expr {$ladder_y + $unit_h + 0.6}]] {
+foreach y [list [expr {$sink_y - 0.6}] [expr {$sink_y + $sink_h + 0.6}] [expr {$ladder_y - 0.6}] [expr {$ladder_y + $unit_h + 0.6}] [expr {$steer_y - 0.6}]] {
     tap p "" $ring_middle $y $ring_length 0
 }
 
@@ -585,7 +551,7 @@ route_rail VSS $ring_y
 # Ports
 set label_at(VGL) [list metal1 [expr {$gate_first + $unit_l / 2.0}] $vgl_y]
 set label_at(VSS) [list metal1 [expr {($ring_left + $ring_right) / 2.0}] $ring_y]
-set ports {VBN VGL VCL ACCP ACCN}
+set ports {VBN VGL VCS ACCP ACCN}
 foreach side {P N} {
     for {set k 1} {$k <= 7} {incr k} {lappend ports EN_$side$k}
 }
