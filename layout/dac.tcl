@@ -36,7 +36,7 @@ if {[info exists env(DAC_GDS)]} {set output $env(DAC_GDS)}
 # Geometry
 set grid 0.005
 set track_pitch 0.8
-set shield_pitch 2.0
+set shield_pitch 3.0
 set cell_gap 8.5
 set node_jog 1.0
 set riser_width 0.2
@@ -218,7 +218,7 @@ for {set i 0} {$i < [llength $units_p]} {incr i} {
 for {set d 0} {$d < $dummies} {incr d} {lappend row dummy}
 
 # Floor plan, bottom to top: ring, sinks, node channel, ladder row, leg channel, steering row,
-# steering channel, ring
+# accumulator tracks, ring
 set node_nets {}
 foreach unit [concat $units_p $units_n] {
     foreach net $unit {
@@ -240,6 +240,21 @@ set ladder_y [expr {$node_y0 + ([llength $node_nets] + 1) * $track_pitch + 1.5}]
 set unit_h [expr {$unit_w + 0.88}]
 set leg_y0 [expr {$ladder_y + $unit_h + 1.5}]
 set steer_y [expr {$leg_y0 + [llength $leg_nets] * $track_pitch + 2.0}]
+
+# Height of a cascode block of so many units
+proc block_height {units} {
+    global cascode_w units_per_row
+    set rows [expr {($units + $units_per_row - 1) / $units_per_row}]
+    return [expr {$rows * ($cascode_w + 2.02) - 0.35}]
+}
+
+# Steering row, bottom to top: cascode blocks, the cell channel, then the switches and drivers
+set block_top 0
+foreach {k units} $cascode_units {set block_top [expr {max($block_top, [block_height $units])}]}
+set cell_nets {GA GD ENB EN VSS VDD DUMP}
+set cell_y0 [expr {$steer_y + $block_top + 1.0}]
+set strip_y [expr {$cell_y0 + ([llength $cell_nets] - 1) * $track_pitch + 1.0}]
+set strip_top $strip_y
 
 # Ladder row
 set pitch [expr {$unit_l + 0.58 + 1.2}]
@@ -354,14 +369,13 @@ proc cascode_block {x y units leg drain} {
 }
 
 proc steer_cell {x y side k units} {
-    global driver pins cell_gap node_jog
+    global driver pins cell_gap node_jog strip_y strip_top
     set cell $side$k
     set en EN_$cell
     lassign [cascode_block $x $y $units T$cell X_$cell] block_right top drain_x
-    set dy [expr {$top + 0.8}]
+    set dy $strip_y
 
-    # Draw the node switch with its node strip on the left, so that the node riser crosses none of the
-    # cell's own tracks
+    # two-way switch, the node strip outermost
     lassign [dict get $driver switch] w l
     set dx [expr {$drain_x - 0.585}]
     lassign [mos nfet_01v8_lvt $dx $dy $w $l X_$cell GA_$cell ACC$side] width
@@ -375,16 +389,18 @@ proc steer_cell {x y side k units} {
     lassign [mos nfet_01v8_lvt $dx $dy $w $l DUMP GD_$cell X_$cell] width
     set dx [expr {$dx + $width + 0.6}]
 
-    # Join the cascode drain to both switches under the node switch gate, so that X needs no track
+    # Join the cascode drain to both switches on metal1 under the node switch gate, so that X needs no
+    # track and the gate riser can pass over it
     lassign $pins(X_$cell) exit node_side dump_side
     lassign $exit exit_x exit_y
     lassign $node_side node_x switch_y
     lassign $dump_side dump_x
     via1_at $node_x $switch_y
-    via1_at $dump_x $switch_y
     riser X_$cell $exit_x $exit_y $switch_y
-    rect metal2 [expr {$node_x - 0.13}] [expr {$switch_y - 0.13}] [expr {$dump_x + 0.13}] [expr {$switch_y + 0.13}]
+    rect metal1 $node_x [expr {$switch_y - 0.115}] $dump_x [expr {$switch_y + 0.115}]
     unset pins(X_$cell)
+
+    # substrate tap between the switches and the pull-downs
     tap p VSS $dx [expr {$dy + 0.65}] 0.6
     set dx [expr {$dx + 0.9}]
 
@@ -403,6 +419,7 @@ proc steer_cell {x y side k units} {
     set dx [expr {$dx + 0.5}]
     lassign [dict get $driver pull_up] w l
     lassign [mos pfet_01v8 $dx $dy $w $l GA_$cell ENB_$cell VDD] width height
+    set strip_top [expr {max($strip_top, $dy + $height)}]
     set dx [expr {$dx + $width + 0.6}]
     lassign [mos pfet_01v8 $dx $dy $w $l GD_$cell $en VDD] width
     set dx [expr {$dx + $width + 0.6}]
@@ -460,25 +477,38 @@ set block_right [expr {max($sx, $row_end) + 2.0}]
 set ring_left 1.0
 set ring_right [expr {$block_right + 1.0}]
 
-# Steering channel, bottom to top: the cells' own nets, the supply and dump, then the nodes
-set steer_top 0
-foreach net [array names pins] {
-    foreach point $pins($net) {set steer_top [expr {max($steer_top, [lindex $point 1])}]}
-}
-set track [expr {$steer_top + 1.5}]
-foreach prefix {GA GD ENB EN} {
-    foreach net [array names pins ${prefix}_*] {route $net $track}
-    set track [expr {$track + $track_pitch}]
-}
-foreach net {VDD DUMP} {
-    route $net $track
+# Cell channel, under the drivers, so that no riser crosses the node tracks above them
+set track $cell_y0
+foreach prefix $cell_nets {
+    switch $prefix {
+        VSS {
+            # Take the drivers' substrate terminals to a track tied to the ring at both ends
+            set upper {}
+            set lower {}
+            foreach point $pins(VSS) {
+                if {[lindex $point 1] > $cell_y0} {lappend upper $point} else {lappend lower $point}
+            }
+            set pins(VSS) $upper
+            route VSS $track
+            set pins(VSS) $lower
+            rect metal3 [expr {$ring_left - 0.165}] [expr {$track - 0.165}] [expr {$ring_right + 0.165}] [expr {$track + 0.165}]
+            foreach x [list $ring_left $ring_right] {
+                via1_at $x $track
+                via2_at $x $track
+            }
+        }
+        VDD - DUMP {route $prefix $track}
+        default {
+            foreach net [array names pins ${prefix}_*] {route $net $track}
+        }
+    }
     set track [expr {$track + $track_pitch}]
 }
 
-# Each accumulator track runs between two VSS shields at a wide pitch, which keeps the switching tracks
-# away for little capacitance. Every node riser climbs to the upper node track, so that both nodes get
-# the same risers and crossings.
-set shield_y [expr {$track - $track_pitch + $shield_pitch}]
+# Each accumulator track runs between two VSS shields at a wide pitch, which keeps the drivers away
+# for little capacitance. Every node riser climbs to the upper node track, so that both nodes get the
+# same risers and crossings.
+set shield_y [expr {$strip_top + 1.0}]
 set node_top [expr {$shield_y + 3 * $shield_pitch}]
 foreach net {ACCP ACCN} {
     set node_track [expr {$shield_y + $shield_pitch}]
@@ -537,15 +567,7 @@ foreach y [list [expr {$sink_y - 0.6}] [expr {$sink_y + $sink_h + 0.6}] [expr {$
     tap p "" $ring_middle $y $ring_length 0
 }
 
-# Substrate terminals to the nearest ring side
-set upper {}
-set lower {}
-foreach point $pins(VSS) {
-    if {[lindex $point 1] > $steer_y} {lappend upper $point} else {lappend lower $point}
-}
-set pins(VSS) $upper
-route_rail VSS $ring_top
-set pins(VSS) $lower
+# Substrate terminals of the ladder row and the sinks to the lower ring side
 route_rail VSS $ring_y
 
 # Ports
