@@ -136,8 +136,9 @@ Each analog block is one hand-written SPICE subcircuit in circuits/, with the re
 
 The dac is the drawn core. layout/dac.tcl places the kit's Magic device generators: the P and N ladder units
 interleaved unit by unit in a common-centroid row with a dummy unit at each end, the two reference sinks
-interdigitated, each steering cell beside its leg in its own isolated p-well in deep n-well, shielded accumulator
-tracks and a guard ring. `make layout` builds it into build/layout/dac.gds (829.6 by 99.8 um), and
+interdigitated, each steering cell at its leg with its terminal cascode units in rows of fingers under its
+switches and drivers, the accumulator tracks between VSS shields above the steering row with each port at the
+middle of its track, and a guard ring. `make layout` builds it into build/layout/dac.gds (686.3 by 104.4 um), and
 doc/dac_layout.png is drawn from it by `make picture`.
 
 ![dac layout](doc/dac_layout.png)

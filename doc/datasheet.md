@@ -175,9 +175,10 @@ every code at tt:
 
 ![Transfer function](transfer.png)
 
-The drawn dac, 829.6 um by 99.8 um, as `make picture` draws it from layout/dac.tcl: the two ladders interleaved
-unit by unit with a dummy unit at each end, the reference sinks interdigitated, each steering cell beside its leg
-in an isolated p-well, and a guard ring:
+The drawn dac, 686.3 um by 104.4 um, as `make picture` draws it from layout/dac.tcl: the two ladders interleaved
+unit by unit with a dummy unit at each end, the reference sinks interdigitated, each steering cell at its leg
+with its terminal cascode units under its switches and drivers, the shielded accumulator tracks above them, and a
+guard ring:
 
 ![dac layout](dac_layout.png)
 
