@@ -126,7 +126,14 @@ XMEPP FNP CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 * rail switch, W keeps its drop small at 20 uA
 XMEPN FPP C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * compensation, lowers the inverter pole so the loop through a conducting follower keeps its phase margin
-XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* Sized for about 390 fF on ACCP near the crossing (extracted dac, both track-and-holds, this cell and the
+* wire). 8 by 8 um left 38 deg at the fast corner with the sink follower conducting.
+XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13
+* n-well of the sink follower on ACCP
+* Estimated for two 8 um fingers in an n-well of about 2.6 by 8.4 um. The isolated p-well of the
+* source follower gets no diode, because the kit's pw2dn model puts its 0.9 nOhm um^2 series resistance on
+* ACCP, where ngspice then leaves microamps of rounding error.
+XDWFPP VSS ACCP sky130_fd_pr__model__parasitic__diode_pd2nw area=21.8 perim=22
 Cw_IP IP VSS 2f
 Cw_YP YP VSS 5f
 Cw_FNP FNP VSS 2f
@@ -159,7 +166,9 @@ XMENP FNN CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 * same as XMEPN
 XMENN FPN C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as XCYP
-XCYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13
+* same as XDWFPP
+XDWFNP VSS ACCN sky130_fd_pr__model__parasitic__diode_pd2nw area=21.8 perim=22
 Cw_IN IN VSS 2f
 Cw_YN YN VSS 5f
 Cw_FNN FNN VSS 2f

@@ -85,6 +85,10 @@ XMson OUT HOLD E E sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.5
 * carries the current where the nfet runs out of gate drive near 1.2 V
 XMsop OUT HOLDB E VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The isolated p-wells of the body-tied lvt nfets get no well diode here. The kit's pw2dn model
+* has a series resistance of 0.9 nOhm um^2 on the p-well side, and with that side on a signal node ngspice
+* leaves rounding errors of 0.2 to 2.5 uA in the node's current balance.
+
 * wire estimates
 * short local wires inside the cell
 Cw_trackb TRACKB VSS 2f
