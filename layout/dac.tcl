@@ -4,13 +4,13 @@
 # construction parallel: a leg is one unit, the series element two units in parallel
 # construction series: a leg is two units in series, the series element one unit
 set unit_w 4
-set unit_l 13
+set unit_l 8
 set construction series
 set dummies 1
 
 # Terminal cascode unit (W L), the units of each leg and of the termination, and the most units in a row
 set cascode_w 1
-set cascode_l 2
+set cascode_l 4
 set cascode_units {1 64 2 32 3 16 4 8 5 4 6 2 7 1}
 set termination_units 1
 set units_per_row 16
