@@ -126,8 +126,9 @@ XMEPP FNP CB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 * rail switch, W keeps its drop small at 20 uA
 XMEPN FPP C VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * compensation, lowers the inverter pole so the loop through a conducting follower keeps its phase margin
-* Sized for about 390 fF on ACCP near the crossing (extracted dac, both track-and-holds, this cell and the
-* wire). 8 by 8 um left 38 deg at the fast corner with the sink follower conducting.
+* Sized with the real node load (extracted dac, both track-and-holds, this cell and the wire), about
+* 270 to 285 fF near the crossing. 8 by 8 um left 38 deg at the fast corner with the sink follower
+* conducting on the earlier dac's 390 fF.
 XCYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 * n-well of the sink follower on ACCP
 * Estimated for two 8 um fingers in an n-well of about 2.6 by 8.4 um. The isolated p-well of the

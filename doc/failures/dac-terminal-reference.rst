@@ -1,0 +1,81 @@
+Leg terminal level over temperature
+===================================
+
+The switched lvt cascodes of the first steering cell set the leg terminals one lvt source-gate voltage
+below VCL, which came from a diode. The ladder wants its terminals about 0.43 V above node A at -40 C and
+about 0.55 V at 85 C, and the diode level rose far faster than that when hot. At fs_hot (fs, 1.7 V, 85 C)
+the terminals sat 0.71 V above node A and dac_dnl read 2.31 LSB (signoff sim of dac_dnl at fs_hot, extracted
+dac, before the rebuild). The switches also set the terminals' spread under mismatch (dac-ladder-division).
+
+The cell now has a static terminal cascode under its two-way switch, one W=1 L=4 nfet_01v8 unit for each
+156 nA of leg current, and the bias block sets its gate VCS one unit gate voltage above a node TAP of a
+stack made of ladder-like units. Each attempt below was run with `signoff sim signoff/inscad.toml dac_dnl
+--schematic --samples 0` at the corners named, on the dac schematic.
+
+Cascode gate on VGL
+-------------------
+
+With the cascode gate on the ladder gate VGL itself the terminal tracks the units' pinch-off, but it rose
+with temperature by 1.6 to 1.8 mV/K above node A, against about 0.8 mV/K that the ladder wants. Longer
+W=0.5 cascode units lowered the terminal without changing its slope:
+
+| Cascode unit | DNL slow / tt / fast (LSB) |
+|---|---|
+| W=0.5 L=4 | 0.12 / 0.28 / 0.50 |
+| W=0.5 L=8 | 0.08 / 0.21 / 0.40 |
+| W=0.5 L=12 | 0.05 / 0.16 / 0.32 |
+| W=0.5 L=16 | 0.06 / 0.12 / 0.26 |
+
+Gate below VGL by a fixed offset
+--------------------------------
+
+A voltage source in a copy of the netlist put the cascode gate a fixed offset below VGL. The best offset
+was 0.07 V at slow, 0.20 V at tt, 0.33 V at fast and 0.36 V at fs_hot. A single offset of 0.24 V gave
+0.15, 0.04, 0.08 and 0.16 LSB. The offset the corners want grows by about 2.2 mV/K and would reach zero
+near -70 C. A follower and a diode of different inversion levels, tried alone at DC, gave a slope of 1.3 to
+1.8 mV/K but an offset of 0.55 to 0.86 V, so this was not built.
+
+Stack tap with the L=13 ladder
+------------------------------
+
+The terminal is set by TAP, the top of a stack of ladder-like units with its top device shortened, which
+sits at a fixed fraction of the way to pinch-off whatever the temperature and process. Across the corners
+the best terminal sat about twice the height of the VGL stack's middle node above node A, which such a tap
+reproduces. With the L=13 ladder it met 0.06 LSB at slow and tt but failed at fs_hot (2.2 LSB): VGL reached
+1.62 V and VCS 1.61 V on the 1.7 V supply, so the pfet sources of both stacks ran out of headroom and the
+two stacks no longer carried matched currents. Widening the pfet copies threefold changed nothing.
+
+Ladder units of L=8
+-------------------
+
+W=4 L=8 units need a VGL 0.13 to 0.20 V lower for the same current and stay at the edge of the kit's
+smallest mismatch bin. fs_hot then read 0.44 LSB with the nodes at the old dac_dnl level (0.856 V), and
+0.06 to 0.20 LSB once the deck held the nodes at the comparator's own level there (1.30 V). The old level
+was a fit on VDD that put the cascode drains 0.45 V below where the comparator holds them at fs_hot.
+
+A replica cascode at a quarter or an eighth of the dac's unit density, to add a term that grows with
+temperature, moved the slow and fast corners by less than 0.03 LSB and was dropped. W=1 L=4 cascode units
+in place of W=1 L=2 halve the terminal's pull from the cascode drain, which sits 0.07 to 0.17 V lower on
+the dump than on the accumulator node, and brought the four corners together:
+
+| Top device of the tap stack | DNL slow / tt / fast / fs_hot (LSB) |
+|---|---|
+| W=3 L=8 | 0.02 / 0.10 / 0.22 / 0.22 |
+| W=3.5 L=8 | 0.06 / 0.03 / 0.12 / 0.13 |
+| W=4 L=8 | 0.08 / 0.02 / 0.07 / 0.08 |
+| W=4.5 L=8 (as built) | 0.09 / 0.03 / 0.04 / 0.05 |
+
+With W=4.5 the worst of 30 mismatch samples was 0.22, 0.17, 0.18 and 0.24 LSB at slow, tt, fast and fs_hot
+on the schematic, and the eight crossed corners read 0.06 to 0.12 LSB with the W=4 stack.
+
+VCS and the bias loop
+---------------------
+
+The replica cascode of the bias block passes IREF and sits inside the loop that the IREF pin closes. With
+its gate on VCS, 3.6 pF of decoupling on VCS left the bias loop 41 and 40 deg at tt and slow, and without
+it leg 1 took 160 ns to settle to 10 nA at slow, because a cascode drain step kicks VCS through the large
+gate capacitance and TAP returns it slowly. Tying the dump to VDD (121 ns) and running the VGL stack at
+20 uA (35 and 36 deg) made things worse. The replica cascode now has its gate on VCSR, a second copy of the
+tap stack without decoupling, and VCS carries 7 pF. The bias loop then keeps 75 and 77 deg at slow and tt,
+and every leg settles to 10 nA within 12 ns at slow, tt and fast and within 10 ns at fs_hot (dac_legs,
+schematic).

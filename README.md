@@ -9,7 +9,7 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
     INP ─>[th P]──────────────┐              ┌──────────── comparator ────────────┐
                               ├── ACCP ──────┤ memory P ─┐   ┌─ memory N           │
           [ladder P]─[steer]──┘              │ stage P ──┼─X─┼── stage N ─> latch ─>├─ CMP ─>[sar]─> DOUT[7:0], DONE
-    IREF ─>[bias]─> VBN VGL VCL VCN           │           (outputs exchanged      │         │
+    IREF ─>[bias]─> VBN VGL VCS VCN           │           (outputs exchanged      │         │
           [ladder N]─[steer]──┐              │            in the compare phase)   │         ├─> EN_P[7:1], EN_N[7:1]
                               ├── ACCN ──────┤                                    │         └─> TRACK
     INN ─>[th N]──────────────┘              └────────────────────────────────────┘
@@ -123,10 +123,10 @@ Each analog block is one hand-written SPICE subcircuit in circuits/, with the re
 
 | Block | File | Contents |
 |---|---|---|
-| bias | circuits/bias.sp | NMOS mirror fed by IREF, ladder gate reference and replica ladder, cascode and steering biases |
+| bias | circuits/bias.sp | NMOS mirror fed by IREF, ladder gate reference and replica ladder, the leg terminal reference from a stack of ladder-like units, and the track-and-hold cascode bias |
 | th | circuits/th.sp | cascoded switched-current track-and-hold with its gate dummy, input steered to a replica load in hold |
-| ladder | circuits/ladder.sp | MOS R-2R current divider, every device one W=4 L=13 nfet_01v8 unit, two in series per leg |
-| steer | circuits/steer.sp | two switched low-threshold cascodes of unit fingers, make-before-break |
+| ladder | circuits/ladder.sp | MOS R-2R current divider, every device one W=4 L=8 nfet_01v8 unit, two in series per leg |
+| steer | circuits/steer.sp | a static terminal cascode of W=1 L=4 units on VCS, with a two-way low-threshold switch at its drain, make-before-break |
 | dac | circuits/dac.sp, layout/dac.tcl | P and N ladders, their reference sinks, 14 steering cells, the terminations and the dump diode, drawn in Magic |
 | comparator | circuits/comparator.sp | a self-cascoded current memory and an inverter-feedback stage on each node, the output exchange, a differential stage read by a matched pfet stage, a regenerative latch and an SR latch |
 | clkgen | circuits/clkgen.sp | comparator phases and CLK_SAR, delayed by a current-starved inverter chain |
@@ -190,8 +190,8 @@ CLK has 1 ns edges through 100 Ohm.
 
 The drawn dac has its own configuration, signoff/dac.toml: zero DRC errors in KLayout's deck and Magic's full
 rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at every corner on the extracted netlist.
-Magic extracts every steering-cascode finger as its own device, 645 in all, which made the converter benches
-several times slower. `make extract` therefore writes each group of parallel, equal fingers as one device with m
+Magic extracts every terminal-cascode unit as its own device, 419 fingers in all, which made the converter
+benches several times slower. `make extract` therefore writes each group of parallel, equal fingers as one device with m
 and mult (tools/merge_fingers.py, with tests), keeping every wiring capacitor, and signoff checks that netlist
 against the schematic before it simulates it.
 
@@ -200,8 +200,9 @@ finger merge, the layout picture and the flow figures) live in tools/ and have u
 model benches: the converter's DNL, INL, gain and offset from its 255 code transitions (linearity.py), SFDR, SNDR and
 ENOB from a coherent sine record with its mean removed (spectrum.py), and the model's codes against the transistor
 codes of the same inputs (agreement.py). Five planted faults in tests/faults/ are applied by signoff to a copy of the
-project. One swaps the P and N steering enables at the dac and must fail function_tt. One draws leg 1's steering
-cascodes with leg 3's finger count, in the layout and the schematic alike, and must fail dnl through the model. One leaves DONE out of the SAR's reset and must fail logic_reset, one stores the SAR's decisions in reversed
+project. One swaps the P and N steering enables at the dac and must fail function_tt. One draws leg 1's terminal
+cascode with 32 units in place of 64, in the layout and the schematic alike, and must fail dnl_corners through the
+model. One leaves DONE out of the SAR's reset and must fail logic_reset, one stores the SAR's decisions in reversed
 bit order and must fail logic_bench, and one draws the dump pull-up gate of every steering cell on the wrong enable
 and must fail the dac's LVS. The design benches th_hold, dac_legs, comparator_dev, clkgen_dev, review_followers and
 headroom are listed in signoff/inscad.toml for `signoff sim`, but no row uses them, so `signoff run` does not run
@@ -337,11 +338,15 @@ figures.
   keeps the memory's drain still between track and hold. Its gate dummy is 0.42 of the switch, because only about
   40 % of the switch charge reaches the memory gate.
 - The reference sinks run below saturation for matching per area, and the bias diode's drain is held at node A by
-  a full replica ladder. Every ladder device is one W=4 L=13 unit, two in series per leg, because the kit's models
-  divide correctly over corners only with the leg terminals held 0.45 to 0.60 V above node A, where the deep legs
-  are just saturated. The steering cascodes are fingers of one W=0.5 L=1 device, 64 for leg 1 down to 1 for leg 7,
-  so every terminal sits at the same voltage, and the dump cascodes drain into a diode-connected pfet near the
-  accumulator level, so a terminal does not move when its leg is steered.
+  a full replica ladder. Every ladder device is one W=4 L=8 unit, two in series per leg, because the kit's models
+  divide correctly over corners only with the legs close to saturation, and L=8 keeps the ladder gate low enough
+  for its pfet source at 85 C on a 1.7 V supply.
+- Each steering cell is a static terminal cascode under a two-way switch. The cascode is one W=1 L=4 unit for each
+  156 nA of leg current, so every terminal sits one unit gate voltage below VCS, and the switch at its drain no
+  longer reaches the leg. VCS is one unit gate voltage above TAP, the top of a stack of ladder-like units with a
+  shortened top device, which stays at a fixed fraction of the way to the legs' pinch-off over temperature and
+  process (doc/failures/dac-terminal-reference.rst). The replica cascode of the bias loop takes its gate from a
+  second copy of that stack, so the 7 pF that holds VCS does not slow the loop.
 - The comparator's differential stage is read by an lvt pfet stage matched to its mirror diode, whose sink copies a
   second matched pfet on the other output, so the read-out trips where the pair rests at balance at every corner.
   The compare phase ends on a second detector of the sample ramp, 1.3 to 2.5 ns after the strobe and about 2 ns

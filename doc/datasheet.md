@@ -14,7 +14,7 @@ simulations.
     INP ─>[th P]──────────────┐              ┌──────────── comparator ────────────┐
                               ├── ACCP ──────┤ memory P ─┐   ┌─ memory N           │
           [ladder P]─[steer]──┘              │ stage P ──┼─X─┼── stage N ─> latch ─>├─ CMP ─>[sar]─> DOUT[7:0], DONE
-    IREF ─>[bias]─> VBN VGL VCL VCN           │           (outputs exchanged      │         │
+    IREF ─>[bias]─> VBN VGL VCS VCN           │           (outputs exchanged      │         │
           [ladder N]─[steer]──┐              │            in the compare phase)   │         ├─> EN_P[7:1], EN_N[7:1]
                               ├── ACCN ──────┤                                    │         └─> TRACK
     INN ─>[th N]──────────────┘              └────────────────────────────────────┘
@@ -23,10 +23,10 @@ simulations.
 | Block | Function |
 |---|---|
 | th (two) | cascoded switched-current track-and-hold with a gate dummy. It samples its input current when TRACK falls and sinks it from its accumulator node for the rest of the conversion. |
-| ladder (two) | MOS R-2R current divider of identical W=4 um, L=13 um nfet_01v8 units, two in series in each leg. Leg k carries IREF/2^k. |
-| steer (fourteen) | a pair of switched low-threshold cascodes that sends a leg either to its accumulator node or to the dump, make-before-break |
+| ladder (two) | MOS R-2R current divider of identical W=4 um, L=8 um nfet_01v8 units, two in series in each leg. Leg k carries IREF/2^k. |
+| steer (fourteen) | a static terminal cascode under each leg, one unit for each 156 nA, with a two-way switch at its drain that sends the leg either to its accumulator node or to the dump, make-before-break |
 | comparator | a current memory and an inverter-feedback stage on each node, the exchange of the memory outputs, a differential stage and a regenerative latch |
-| bias | mirror fed by IREF, with the ladder gate reference and the cascode and steering biases |
+| bias | mirror fed by IREF, with the ladder gate reference, the leg terminal reference (VCS) taken from a stack of ladder-like units, and the track-and-hold cascode bias |
 | clkgen | comparator phases and CLK_SAR, 10 to 30 ns after CLK |
 | sar | cycle counter, decision register, steering enables, TRACK, DOUT and DONE |
 
