@@ -24,12 +24,28 @@ VSTIMN stim_n 0 PWL(0 29.7266
 + 6.67u 19.9609 6.68u 15.1172 8.67u 15.1172 8.68u 10.2734)
 
 .save v(TRACK) v(DONE) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
-+ v(stim_p) v(stim_n)
++ v(stim_p) v(stim_n) v(xdut.accp) v(xdut.accn)
 
 .control
 set num_threads=1
 tran 2n 11.1u
 rusage trantime tranpoints
+
+* read the accumulator level at the end of every sample phase from 2.8 to 10.8 us, which the dac_dnl
+* deck takes from a learning comparator
+let level_low = 10
+let level_high = 0
+let cycle = 14
+while cycle < 55
+  let sampled = cycle * 200e-9 + 95e-9
+  meas tran level_p find v(xdut.accp) at=$&sampled
+  meas tran level_n find v(xdut.accn) at=$&sampled
+  let level_low = min(level_low, min(level_p, level_n))
+  let level_high = max(level_high, max(level_p, level_n))
+  let cycle = cycle + 1
+end
+echo "acc_sample_low_v = $&level_low"
+echo "acc_sample_high_v = $&level_high"
 
 * write the codes for the error
 linearize

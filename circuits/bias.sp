@@ -47,17 +47,18 @@ XMP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=
 * to about 0.15 V across them, which VGL and VCS need at 85 C on a 1.7 V supply
 XMP1 VGL PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * one to one, about 5 uA into the VGL stack
-XMP2 VCS PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP4 VCSR PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* one to one, about 5 uA into each terminal reference
+XMP2 VCS PD VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP4 VCSR PD VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* four to one, about 20 uA into each terminal reference, so VCS recovers from its power-up overshoot
+* before the first conversion
 XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=52.8 L=2 ad=15.31 as=15.31 pd=106.18 ps=106.18
 * about 20 uA into the VCN diode, for about 12 kOhm at VCN
 
 * ladder gate reference
 XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* in series half of one ladder unit's W at a quarter of the ladder current, so the two replicate the
-* ladder above node A
+* in series a quarter of one ladder unit's W/L at a quarter of the ladder current, so the two replicate
+* the ladder above node A
 XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -68,14 +69,17 @@ XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=
 * of the ladder is close to saturation. A level taken from the ladder's own units follows the legs'
 * pinch-off over temperature and process, where a diode level does not. XMCR lifts TAP by one terminal
 * cascode gate voltage, so every leg terminal sits at TAP.
-XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
-* 32 units at 5 uA, the terminal cascodes' current density
-XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=8 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* W=3 at L=8 is a W=2 device 8.7 um long: TAP sits 5/6 of the way up a saturated stack
-XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
+* 128 units at 20 uA, the terminal cascodes' current density
+XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=3.5 L=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 m=4
+* W=3.5 at L=8 acts as a W=2 device 4.6 um long, so TAP sits about 0.64 of the way up the stack; the
+* width was chosen with dac_dnl and its mismatch set at tt, slow, fast and fs_hot. Every device of this
+* stack is four copies of the VGL stack's own at four times its current, so the two stacks keep one
+* geometry.
+XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 XCCS1 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCS2 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCS3 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -84,12 +88,12 @@ XCCS4 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * impedance at TAP and the legs take over 100 ns to settle to 10 nA at slow
 
 * replica cascode gate reference, the same stack again
-XMCRR VCSR VCSR TAPR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
-XMQR1 TAPR VGL QR1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=8 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMQR2 QR1 VGL QR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQR3 QR2 VGL QR3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQR4 QR3 VGL QR4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQR5 QR4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCRR VCSR VCSR TAPR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
+XMQR1 TAPR VGL QR1 VSS sky130_fd_pr__nfet_01v8 W=3.5 L=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 m=4
+XMQR2 QR1 VGL QR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XMQR3 QR2 VGL QR3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMQR4 QR3 VGL QR4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMQR5 QR4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
 * track-and-hold cascode gate
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=5.18 ps=5.18
