@@ -10,7 +10,9 @@
 .param icm=30u
 
 * tight tolerances, because each leg is read as the difference of two node currents and leg 7 is 156 nA
-.option reltol=1e-6 abstol=1e-15
+* More DC iterations, because with these tolerances some mismatch samples at slow otherwise fall back to a
+* transient operating point.
+.option reltol=1e-6 abstol=1e-15 itl1=500
 
 * supply
 VDD VDD 0 {vdd}

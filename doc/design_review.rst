@@ -220,5 +220,92 @@ measuring the dac's leg currents at DC. The findings below keep the same columns
      - The body-tied steering cascodes need isolated p-wells.
      - layout
      - Each steering cell's cascodes sit in their own p-well in deep n-well, tapped to the leg terminal, beside
-       their leg. The drawn dac passes DRC and LVS and its extraction carries the pocket capacitance.
+       their leg. The drawn dac passes DRC and LVS and its extraction carries the pocket capacitance. The
+       rebuilt steering cell (E7) has its cascodes and switches on the substrate and needs no pockets.
      - signoff/dac.toml (drc, lvs, pex, dac_dnl on the extracted netlist)
+
+Review of the finished converter
+--------------------------------
+
+The finished converter (every row of the specification measured, the dac drawn) was reviewed by rerunning its
+whole CI on a clean clone, reading its netlists and benches, and making runs that no bench made: the comparator
+loop with the extracted node load, conversions at four crossings of the specification's ranges, the model's
+linearity at three of them, and conversions either side of the model's own transitions. The findings keep the
+same columns. No limit was eased. E2 and E4 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - E1
+     - The comparator loop bench loaded each node with 60 fF, while the extracted dac alone put 184 fF on ACCP;
+       with 225 fF a node the loop kept 42.4 deg at tt and 39.4 deg at fast (idiff = -10 uA).
+     - serious
+     - The loop benches (comparator_loop, memory_loop) now carry the blocks that sit on the nodes: the extracted
+       dac with its bias, both track-and-holds in hold, the comparator and the top level's wire estimate, and
+       print the node capacitance. The redrawn dac runs its accumulator tracks above the steering cells between
+       VSS shields 3 um apart, with its ports at the middle of each track, so the extraction puts about 80 fF on
+       each node where it put 184 fF. The node carries 267 to 285 fF near the crossing in all, above the plan's
+       200 fF, and the inverter compensation capacitors grew from 8 to 13 um square. comparator_stability reads
+       RESULT_E1.
+     - comparator_stability at every locked corner on the extracted dac; the node capacitance that
+       comparator_loop prints; the 200 fF budget stands in signoff/pending
+   * - E2
+     - The memories learn their node current to within 23.7 nA at tt and 59.1 nA at slow after a leg step, and
+       the model applies one static threshold, so transistor conversions either side of the model's transitions
+       63/64, 191/192, 31/32 and 223/224 disagree with it at 11 of 12 transition and corner pairs.
+     - serious
+     - Open. The memories and the model's per-step term are the next change to the comparator.
+     - comparator_learning in signoff/pending
+   * - E3
+     - The body-tied lvt nfets in isolated p-wells and the W=16 pfets whose n-wells sit on ACCP and ACCN had no
+       well junctions in th.sp and comparator.sp.
+     - moderate
+     - Partly fixed. The n-wells of the sink followers carry the kit's pd2nw diode (21.8 um^2, 22 um, for two
+       8 um fingers). The isolated p-wells carry none: the kit's pw2dn model puts a 0.9 nOhm um^2 series
+       resistance on the signal node, where ngspice leaves 0.2 to 2.5 uA of rounding error in the node's
+       current balance. The steering cells no longer use isolated p-wells.
+     - comparator_loop and memory_loop (n-well junctions); isolated_pwell_junctions in signoff/pending
+   * - E4
+     - cm_shift is read exactly on the 127/128 transition, so a span of 1 fits an offset drift of almost 2 LSB.
+     - moderate
+     - Open. The row stays as specified; the project figure for the transition's movement over the common-mode
+       range comes with the comparator's next change.
+     - cm_shift (as specified)
+   * - E5
+     - The loop that the IREF pin closes through the replica cascode, the replica ladder and the reference diode
+       had no stability check.
+     - serious until shown
+     - The bias_loop bench opens the loop at the gates of the reference diode and of XMN1 together, because the
+       path from VBN through XMN1 and the pfet mirror to the replica's gate biases also returns to the pin, with
+       the converter's own blocks on VBN and the pin's source. The replica cascode takes its gate from a
+       reference of its own (VCSR), because the decoupling that VCS needs put a pole into this loop (41 deg at
+       tt with 3.6 pF on a shared line). bias_stability reads RESULT_E5.
+     - bias_stability at every locked corner
+   * - E6
+     - At 1.7 V and 85 C the leg terminals sat an lvt source-gate voltage below VCL, which rose when hot, and the
+       dac_dnl deck held the nodes at a level set by VDD alone: the model read a DNL of 2.03 to 2.45 LSB at the
+       hot low-supply crossings, and dac_dnl 2.31 LSB at fs_hot.
+     - serious
+     - The steering cell is a static terminal cascode (W=1 L=4 units, one for each 156 nA) under its two-way
+       switch. Its gate VCS sits one unit gate voltage above TAP, the top of a shortened stack of ladder-like
+       units, which follows the legs' pinch-off over temperature and process. The ladder units are now L=8, so
+       VGL keeps headroom at fs_hot. The dac_dnl and dac_legs decks hold the nodes at the level of a learning
+       comparator at the corner they run, which the convert bench confirms (it prints the node level at the end
+       of every sample phase). fs_hot is a locked corner, and signoff/crossed.toml judges the dac's DNL and the
+       model's DNL and INL at the eight crossings in CI. RESULT_E6
+     - every row at fs_hot; dac_dnl, dnl and inl at the eight crossings (signoff/crossed.toml); the convert
+       bench at the three hot 1.7 V crossings (make crossed)
+   * - E7
+     - The switched cascodes also set the leg terminals, so the dac's worst of 30 samples was 0.60 to 0.67 LSB.
+     - serious
+     - The static cascode sets the terminal and the switch above it no longer reaches the leg. The terminal
+       spread of leg 1 is 0.21 mV sigma (W=1 L=4 units, 64 of them). The worst of 30 samples is now RESULT_E7,
+       still above 0.25 LSB at slow: the P and N reference sinks' ratio, in triode, and a systematic error at
+       slow set the mid-scale code (doc/failures/dac-terminal-reference.rst).
+     - dac_dnl_mismatch at every locked corner (in signoff/pending); dnl_stretch

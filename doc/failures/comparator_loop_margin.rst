@@ -17,3 +17,17 @@ Each inverter output now carries 128 fF (an 8 by 8 um MIM capacitor), and the si
 are twice as wide (W=16), which raises the node pole. The loop keeps 49.9 degrees at the fast
 corner with idiff = -10 uA, and comparator_dev at the slow corner and -40 C decides every bit
 down to 5 nA.
+
+Real node load
+--------------
+
+The loop bench first loaded each node with a typed 60 fF. It now carries the blocks that sit on the node:
+the extracted dac with its bias, both track-and-holds in hold, the comparator itself and the top level's
+wire estimate, and it prints the node capacitance near the crossing. With the dac as first drawn (about
+390 to 408 fF a node) the 8 by 8 um capacitors left 40.9 deg at tt and 38.3 deg at fast (idiff = -10 uA),
+11 by 11 um gave 45.9 deg at fast, and 13 by 13 um 51.0 deg at fast and 55.9 deg at tt. The capacitors are
+now 13 by 13 um. With the redrawn dac and its lighter accumulator tracks the node carries 267 to 285 fF and
+the loop keeps 57.8 to 93.3 deg at tt, slow, fast and fs_hot (signoff sim of comparator_loop). The larger
+capacitors slow the inverter, so the nodes now move 219 to 352 mV from their trip point at +20 and -20 uA
+(comparator bench, tt), against 236 mV before at tt, 40 uA and -40 C; no row judges this, and it stays
+on the open list.

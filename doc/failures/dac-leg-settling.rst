@@ -20,3 +20,15 @@ gives ACCP and ACCN 100 ns to settle within 10 nA, so this remains open. Raising
 the deep legs are saturated would speed the ladder nodes, but it brings back the division error of
 saturated legs (0.46, 0.63 and 0.76 LSB at slow, tt and fast with the terminals 0.62 to 0.77 V above
 node A).
+
+Static terminal cascodes
+------------------------
+
+With the rebuilt steering cell the terminal no longer dips when its leg is steered, because the switch
+sits above a static cascode. The legs then settled in 11 ns (leg 1) or less at slow while VCS carried 3.6
+pF and the replica cascode of the bias loop shared it. Removing that capacitance for the bias loop's sake
+stretched leg 1 to 160 ns: a cascode drain step kicks VCS through the cascodes' gate capacitance, and TAP,
+the top of a stack close to saturation, returns it slowly. With a reference of its own for the replica
+cascode, 7 pF on VCS and the reference stacks at 20 uA, every leg settles to 10 nA within 24 ns at slow
+and within 16 ns at tt, fast and fs_hot (dac_legs on the schematic, with the nodes at the comparator's
+level). The budget is met and the item has left the open list.

@@ -79,3 +79,37 @@ gate capacitance and TAP returns it slowly. Tying the dump to VDD (121 ns) and r
 tap stack without decoupling, and VCS carries 7 pF. The bias loop then keeps 75 and 77 deg at slow and tt,
 and every leg settles to 10 nA within 12 ns at slow, tt and fast and within 10 ns at fs_hot (dac_legs,
 schematic).
+
+Power-up
+--------
+
+With both reference stacks at 5 uA the first conversion after the supply ramp read 187 for 190 at fs_hot
+(startup bench). VCS overshoots by about 0.25 V at the end of the ramp, when the mirror reference is still
+high, and the high impedance at TAP let it fall back with a time constant of about 0.6 us. Four copies of
+each stack at 20 uA with 3.6 pF on VCS gave the right code but let leg 1 take 86 ns to settle at slow, and
+with 7 pF on VCS they give the right code (190 at fs_hot) and leg settling within 24 ns. That is the form
+built.
+
+Mismatch
+--------
+
+The worst of 30 mismatch samples is the open item. Each of the seven legs spreads by 6 to 8 nA at slow
+with W=1 L=4 cascode units, and the mid-scale code (leg 1 of one ladder against legs 2 to 7 of the other)
+spreads by 14 nA, 9 nA of it from the ratio of the P and N reference sinks, which run in triode where a
+threshold step moves the current most. The slow corner adds -18 nA of systematic error there. Every run
+below is the 30-sample set of dac_dnl on the extracted dac, except where noted:
+
+| Change | Worst of 30 slow / tt / fast / fs_hot (LSB) |
+|---|---|
+| tap top device W=4.5, VCS shared with the replica (schematic) | 0.22 / 0.17 / 0.18 / 0.24 |
+| W=4.5, replica on its own reference (its mismatch moves the gain by 1 % sigma) | 0.39 / 0.29 / 0.21 / 0.18 |
+| W=3.5 | 0.37 / 0.25 / 0.20 / 0.25 |
+| W=4 | 0.38 / 0.27 / 0.18 / 0.20 |
+| W=3 (slow, tt from another draw of samples) | 0.35 / 0.21 / 0.29 / 0.33 |
+| W=2 L=4 cascode units, tap W=3.5 and 4 (schematic) | 0.30 and 0.32 at slow, 0.25 and 0.21 at fs_hot |
+| ladder units W=8 L=16 (schematic, no mismatch run) | VGL reaches 1.60 V at fs_hot, the headroom problem again |
+
+The draws change with the netlist, so one draw of 30 moves the worst sample by up to 0.15 LSB between
+otherwise similar runs. The next step is the reference sinks: a longer or narrower sink raises its
+overdrive in triode and cuts the ratio spread, but every copy of VBN (the bias diode, XMN1 and the clock
+generator) must change with it.

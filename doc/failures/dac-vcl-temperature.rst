@@ -68,3 +68,11 @@ pfet there with VCL at 1.2 to 1.3 V on a 1.7 V supply, is the likely cause but w
 A working level needs a rise of about 1 mV/K with no process term, such as a reference made from the
 ladder units themselves, and a crossed-corner row that holds the accumulator nodes where the
 comparator holds them.
+
+Outcome
+-------
+
+VCL is gone. The terminals are now set by static cascodes whose gate VCS follows TAP, the top of a
+shortened stack of ladder-like units, and the dac_dnl deck holds the accumulator nodes at the level of a
+learning comparator at the corner it runs (doc/failures/dac-terminal-reference.rst). dac_dnl then reads
+at most 0.12 LSB at the four locked corners and the eight crossings.

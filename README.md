@@ -149,7 +149,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
     make          # builds the logic and converts five inputs on transistors at the typical corner
     make test     # unit tests, the SAR logic testbench, the drawn dac, and every sign-off configuration
-    make crossed  # each block's shortest bench at the crossed corners, outside CI
+    make crossed  # each block's shortest bench at the crossed corners, and the converter at three of them, outside CI
     make plots    # the datasheet plots from a finished run, outside CI
     make flow     # the SAR logic through the OpenROAD flow on sky130hd, into build/flow
 
@@ -160,8 +160,8 @@ of open items that CI prints.
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/, run by `signoff run signoff/inscad.toml` at the
-typical, slow and fast corners of the locked limits, with the dac simulated from its extracted layout. The SAR
+The transistor benches are plain ngspice decks in benches/, run by `signoff run signoff/inscad.toml` at the four
+corners of the locked limits (tt, slow, fast and fs_hot), with the dac simulated from its extracted layout. The SAR
 logic runs in Icarus inside ngspice through d_cosim, bridged with 1 ns edges into the transistor drivers of the
 track-and-holds and steering cells. The supply bench runs the logic as kit standard cells synthesized by Yosys from
 the same RTL. The input and reference pins are fed from current sources with 100 MOhm and 1 pF in parallel, and
@@ -173,13 +173,13 @@ CLK has 1 ns edges through 100 Ohm.
 | cmsweep | five conversions at zero difference, common mode 10 to 30 uA |
 | comparator | decisions at -9.96 uA, +40 nA and -19.8 uA, then the mirror image, through the track-and-holds and the dac; also how long the latch inputs hold after the strobe and how long the latch takes to decide |
 | comparator_threshold | the decision threshold, referred to the node currents, by bisecting a test current between the nodes in one hold of the track-and-holds at 10 uA nodes and in another at 40 uA |
-| comparator_loop | loop gain of an inverter-feedback stage with a follower conducting, opened at the inverter gate |
-| memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates |
+| comparator_loop | loop gain of an inverter-feedback stage with a follower conducting, opened at the inverter gate, with the extracted dac, both track-and-holds and the wire on the nodes; it prints the node capacitance |
+| memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates, with the same node load |
 | bias_loop | loop gain of the bias loop that the IREF pin closes, opened at the gates of the reference diode and of the pfet mirror reference, in the TRACK cycle while the comparator learns |
 | supply | one conversion with both inputs at 30 uA after one warm-up conversion, logic as standard cells |
 | startup | a 10 us supply ramp, reset release, and the first conversion at the centre of code 190 |
 | th_loop | loop gain of the track-and-hold in track, opened at the input switch, at 10 and 30 uA |
-| dac_dnl | the 14 leg currents of the dac at DC, and the DNL and INL that they give with an ideal comparator |
+| dac_dnl | the 14 leg currents of the dac at DC, with the nodes at the level of a learning comparator at that corner, and the DNL and INL that they give with an ideal comparator |
 | comparator_noise | .noise estimate of the held memory noise and the compare phase, and the converter's input-referred estimate with both track-and-holds |
 | logic_reset | the SAR logic in Icarus, counting unknown output bits after reset |
 | logic | the self-checking SAR bench around the ideal model in Icarus, counting failures |
@@ -188,8 +188,12 @@ CLK has 1 ns edges through 100 Ohm.
 | spectrum | model bench: 4096 conversions of a -0.1 dBFS sine of 983 cycles (119.995 kHz), SFDR with the mean removed |
 | agreement | model bench: six inputs at common modes of 12.5 to 24 uA through the transistors and through the model |
 
+signoff/crossed.toml judges the eight crossings of the specification's ranges (corners/crossed.toml lists them
+with the block benches that `make crossed` runs) on the short rows: the dac's DNL from its leg currents, at most
+0.25 LSB, and the model's DNL and INL without mismatch, at most 0.9 and 1.5 LSB.
+
 The drawn dac has its own configuration, signoff/dac.toml: zero DRC errors in KLayout's deck and Magic's full
-rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at every corner on the extracted netlist.
+rules, an LVS match in netgen, a capacitance-only extraction, and dac_dnl at the four corners on the extracted netlist.
 Magic extracts every terminal-cascode unit as its own device, 419 fingers in all, which made the converter
 benches several times slower. `make extract` therefore writes each group of parallel, equal fingers as one device with m
 and mult (tools/merge_fingers.py, with tests), keeping every wiring capacitor, and signoff checks that netlist
