@@ -18,83 +18,87 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit c8df655 on 2026-12-20,
-with an empty HOME, here called the CI run of c8df655. The clean-clone runs of 3e03bb6, ab7be0d and 98005a7 before
-it gave the same figures. In every converter and dac bench the dac is simulated from
-its extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator
-and clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run
-the real-number model with parameters that the same run simulated from those blocks at the same corner and
-sample. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C). Worst means
-the worst value over the corners, samples and conditions that the row covers.
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit CIRUN on 2026-12-20,
+with an empty HOME, here called the CI run of CIRUN. In every converter and dac bench the dac is simulated from its
+extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator and
+clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run the
+real-number model with parameters that the same run simulated from those blocks at the same corner and sample. The
+corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C), fast (ff, 1.9 V, 85 C) and fs_hot (fast nfet, slow
+pfet, 1.7 V, 85 C). Worst means the worst value over the corners, samples and conditions that the row covers.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | met |
-| code_error | at most 1.5 LSB | 1 LSB | slow and fast | transistors, extracted dac | met |
-| cm_shift | at most 1 LSB | 1 LSB | slow | transistors, extracted dac | met |
-| comparator_resolve | at most 100 ns | 6.26 ns | slow, 10 uA, -40 C | transistors, extracted dac | met |
-| dnl (30 samples) | at most 0.9 LSB | 0.684 LSB | tt, sample 2 | model, extracted dac | met |
-| inl (30 samples) | at most 1.5 LSB | 0.648 LSB | tt, sample 12 | model, extracted dac | met |
-| dnl_stretch (30 samples) | at most 0.5 LSB (stretch) | 0.684 LSB | tt, sample 2 | model, extracted dac | missed in 4 of 30 samples; a stretch row gates nothing |
-| sfdr | at least 45 dB | 66.8 dB | fast | model, extracted dac | met |
-| supply_current | at most 300 uA | 201.3 uA | tt | transistors, extracted dac, logic as kit cells | met |
-| model_agreement | at most 1 LSB | 1 LSB | fast | model against transistors, extracted dac | met |
-| th_stability | at least 45 deg | 64.3 deg | slow, 30 uA | schematic | met |
-| comparator_stability | at least 45 deg | 49.9 deg | fast, -10 uA | schematic | met |
-| memory_stability | at least 45 deg | 78.3 deg | slow, 40 uA | schematic | met |
-| startup | at most 1.5 LSB | 1 LSB | every corner | transistors, extracted dac | met |
+| code_error | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | met |
+| cm_shift | at most 1 LSB | 1 LSB | tt, slow and fs_hot | transistors, extracted dac | met |
+| comparator_resolve | at most 100 ns | 7.57 ns | slow, 40 uA, -40 C | transistors, extracted dac | met |
+| dnl (30 samples) | at most 0.9 LSB | 0.277 LSB | tt, sample 28 | model, extracted dac | met |
+| inl (30 samples) | at most 1.5 LSB | 0.229 LSB | tt, sample 22 | model, extracted dac | met |
+| dnl_stretch (30 samples) | at most 0.5 LSB (stretch) | 0.277 LSB | tt, sample 28 | model, extracted dac | met |
+| sfdr | at least 45 dB | 67.3 dB | tt | model, extracted dac | met |
+| supply_current | at most 300 uA | 220.0 uA | tt | transistors, extracted dac, logic as kit cells | met |
+| model_agreement | at most 1 LSB | 1 LSB | slow | model against transistors, extracted dac | met |
+| th_stability | at least 45 deg | 64.7 deg | slow, 30 uA | schematic | met |
+| comparator_stability | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | met |
+| memory_stability | at least 45 deg | 74.2 deg | slow, 40 uA | schematic, extracted dac on the nodes | met |
+| bias_stability | at least 45 deg | 87.6 deg | slow | transistors, extracted dac | met |
+| startup | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | met |
 | logic_bench | 0 failures | 0 | Icarus | model and RTL | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | | routed logic, kit cells | met |
 | flow_setup_slack | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | met |
 | flow_hold_slack | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | met |
-| dnl_corners (own row) | at most 0.9 LSB | 0.112 LSB | slow | model, extracted dac | met |
-| inl_corners (own row) | at most 1.5 LSB | 0.136 LSB | slow | model, extracted dac | met |
-| dac_dnl (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
-| dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | met |
-| dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | pending: missed after four attempts |
-| comparator_threshold (own row) | within 10 nA | -0.50 nA | tt, 10 uA | transistors, extracted dac | met |
-| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +76.4 nA | tt, 40 uA, sample 5 | transistors, extracted dac | pending: missed after six attempts |
-| comparator_noise (own row) | at most 10 nA | 17.9 nA | fast, 40 uA | schematic | pending: missed after three attempts |
+| dnl_corners (own row) | at most 0.9 LSB | 0.175 LSB | fs_hot | model, extracted dac | met |
+| inl_corners (own row) | at most 1.5 LSB | 0.145 LSB | fs_hot | model, extracted dac | met |
+| dac_dnl (own row) | at most 0.25 LSB | 0.117 LSB | fs_hot | extracted dac | met |
+| dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.117 LSB | fs_hot | extracted dac | met |
+| dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.367 LSB | slow, sample 28 | extracted dac | pending: missed at slow after the recorded attempts |
+| comparator_threshold (own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | met |
+| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +63.4 nA | tt, 40 uA, sample 14 | transistors, extracted dac | pending: missed after six attempts |
+| comparator_noise (own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | pending: missed after three attempts |
+| dac_dnl in signoff/crossed.toml (own row) | at most 0.25 LSB | 0.117 LSB | fs_hot_low | extracted dac | met at all eight crossings |
+| dnl in signoff/crossed.toml (own row) | at most 0.9 LSB | 0.175 LSB | fs_hot_low | model, extracted dac | met at all eight crossings |
+| inl in signoff/crossed.toml (own row) | at most 1.5 LSB | 0.145 LSB | fs_hot_low | model, extracted dac | met at all eight crossings |
 
-The convert bench read codes 3, 65, 128, 190 and 252 exactly at tt, 2, 65, 128, 190 and 252 at slow, and 4, 65,
-128, 190 and 251 at fast. The cmsweep bench read 128 at every common mode at tt and fast, and 128, 127, 127, 127 and
-127 from 10 to 30 uA at slow. The start-up bench's first conversion read 189 for 190 at every corner. The agreement
-bench's six inputs gave codes 8, 51, 100, 147, 195 and 244 on transistors at tt and slow, with the model equal,
-and 8, 52, 100, 147, 195 and 243 at fast, where the model read 9 for the first. The model's SFDR is 68.9, 69.0 and
-66.8 dB at tt, slow and fast, with an SNDR of 49.7 to 49.8 dB (7.97 to 7.99 bits). Without mismatch its DNL is
-0.109 to 0.112 LSB and its INL 0.119 to 0.136 LSB at slow and fast.
+The convert bench read codes 3, 65, 128, 190 and 252 exactly at every corner, and the accumulator nodes sat at
+1.13 to 1.29 V (tt), 0.82 to 0.97 V (slow), 1.41 to 1.58 V (fast) and 1.26 to 1.43 V (fs_hot) at the end of the
+sample phases. The dac_dnl deck takes its node level from a learning comparator with 30 uA nodes, which reads
+1.17, 0.86, 1.45 and 1.30 V there, inside each range. The cmsweep bench read 127 or 128 at every common mode of
+every corner. The start-up bench's first conversion read 190 for 190 at every corner. The agreement bench's six
+inputs gave codes 8, 51, 100, 147, 195 and 244 on transistors at every corner, with the model equal except 7 for
+8 at slow. The model's SFDR is 67.3 to 68.2 dB, with an SNDR of 49.6 to 50.0 dB (7.94 to 8.01 bits). Without
+mismatch its DNL is 0.107 to 0.175 LSB and its INL 0.089 to 0.145 LSB at slow, fast and fs_hot.
 
-The dac's leg currents give a DNL of 0.074 to 0.082 LSB at the three corners on the extracted layout. Under
-mismatch the worst of 30 samples is 0.60, 0.66 and 0.67 LSB at slow, tt and fast (19 to 22 samples of 30 over
-0.25). The comparator threshold is within 0.51 nA at every corner and both node currents. Under mismatch it spreads
-from -20.0 to +34.4 nA with 10 uA nodes (15 of 30 samples outside 10 nA) and from -48.9 to +76.4 nA with 40 uA
-nodes (23 of 30 outside). The model carries each sample's own thresholds, and the converter's DNL stays within the
-specification's 0.9 LSB in every sample. The latch inputs hold 1.48 to 2.26 ns after the strobe before the compare
-phase ends, while the latch decides in 0.05 to 0.28 ns. The comparator's own noise estimate reads 6.8 to 7.4 nA
-with 10 uA nodes and 16.6 to 17.9 nA with 40 uA nodes. The converter's input-referred noise estimate, both
-track-and-holds' held noise and the comparator, reads 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms
-with 40 uA nodes (0.18 LSB); it is an estimate from .noise, because ngspice has no periodic noise analysis.
+The dac's leg currents give a DNL of 0.017 to 0.117 LSB at the four corners and 0.067 to 0.117 LSB at the eight
+crossings. Under mismatch the worst of 30 samples is 0.367 LSB at slow, 0.249 LSB at tt and fs_hot and 0.202 LSB
+at fast; the slow corner misses the project's 0.25 LSB in one sample of 30. The comparator threshold is within
+0.51 nA at every corner and both node currents. Under mismatch it spreads from -29.4 to +30.2 nA with 10 uA nodes
+(18 of 30 samples outside 10 nA) and from -56.0 to +63.4 nA with 40 uA nodes (23 of 30 outside). The model carries
+each sample's own thresholds and leg currents, and the converter's DNL stays within 0.28 LSB in every sample. The
+latch inputs hold 1.32 to 2.04 ns after the strobe before the compare phase ends, while the latch decides in 0.06
+to 0.30 ns. The comparator's own noise estimate reads 6.7 to 7.2 nA with 10 uA nodes and 16.1 to 17.6 nA with
+40 uA nodes. The converter's input-referred noise estimate, both track-and-holds' held noise and the comparator,
+reads 14.1 to 14.5 nA rms with 10 uA nodes and 27.1 to 28.9 nA rms with 40 uA nodes (0.19 LSB); it is an estimate
+from .noise, because ngspice has no periodic noise analysis.
 
 The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS in netgen, and
-signoff/dac.toml ended in SIGNOFF PASS. All five planted faults were caught: the swapped steering enables failed
-function_tt, leg 1's cascodes with leg 3's finger count failed dnl in all 30 samples, DONE left out of reset failed
-logic_reset, the decisions stored in reversed bit order failed logic_bench, and the dump pull-up drawn on the wrong
-enable failed the dac's LVS.
+signoff/dac.toml and signoff/crossed.toml ended in SIGNOFF PASS. All five planted faults were caught: the swapped
+steering enables failed function_tt, leg 1's terminal cascode with 32 units failed dnl_corners, DONE left out of
+reset failed logic_reset, the decisions stored in reversed bit order failed logic_bench, and the dump switch
+driver drawn on the wrong enable failed the dac's LVS.
 
-The whole of CI took 1045 s for `make test` on 8 cores (1045 to 1065 s in the four runs). The convert bench, an
-11.1 us transient of the whole converter with the extracted dac, took 177 s of transient analysis at tt when it
-ran alone on one core (`signoff sim signoff/inscad.toml convert --corner tt` in the clone of 98005a7), about 159 s
-for 10 us, within the target of 3 minutes. With up to eight simulations sharing the eight cores it took 221 s at tt
-in the CI run of c8df655 and 278 s in the run of 3e03bb6. One sample of the linearity bench took 23 to 27 s and
-one of the spectrum bench 25 to 29 s, within the target of 60 s. One sample of the agreement bench took 222 to
-239 s, because it includes the 13.1 us transistor run of its six inputs, and that miss stands in signoff/pending.
+The whole of CI took CITIME s for `make test` on 8 cores. The machine that ran it is about three times slower than
+the one that made the figures of the CI run of c8df655: the convert bench's transient took 692 s at tt there
+against 221 s, with eight simulations sharing the cores in both runs. The work of `make test` adds up to about 16,000
+s of simulation, which eight cores share evenly, so the run lasts as long as that work divided by eight. One
+sample of the linearity bench took about 70 s here and one of the agreement bench about 700 s, both sharing the
+cores; the targets of 60 s a model bench sample and 30 minutes for CI were set on the faster machine, and the
+model bench's miss stands in signoff/pending.
 
 Only SIGNOFF PASS is signed off. signoff/inscad.toml ended in SIGNOFF OPEN, because the rows above marked pending
 stand in signoff/pending, which lists every row that is not met yet, each with its best figure and its recorded
-attempts, and the plan budgets that the blocks still miss. Each block's shortest bench was also run at eight
-crossed corners outside CI (doc/crossed_corners.rst); the dac's division misses its own row at the low-supply hot
-crossings and is listed.
+attempts, and the plan budgets that the blocks still miss. Each block's shortest bench was also run at the eight
+crossings outside CI, and the converter at the three hot 1.7 V crossings (doc/crossed_corners.rst).
 
 ## Transfer function
 
@@ -138,7 +142,7 @@ The dac is the drawn core. layout/dac.tcl places the kit's Magic device generato
 interleaved unit by unit in a common-centroid row with a dummy unit at each end, the two reference sinks
 interdigitated, each steering cell at its leg with its terminal cascode units in rows of fingers under its
 switches and drivers, the accumulator tracks between VSS shields above the steering row with each port at the
-middle of its track, and a guard ring. `make layout` builds it into build/layout/dac.gds (686.3 by 104.4 um), and
+middle of its track, and a guard ring. `make layout` builds it into build/layout/dac.gds (983.9 by 104.4 um), and
 doc/dac_layout.png is drawn from it by `make picture`.
 
 ![dac layout](doc/dac_layout.png)

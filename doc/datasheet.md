@@ -87,44 +87,48 @@ Within each cycle the comparator works to this schedule:
 
 ## Performance
 
-Every figure below was measured by the clean-clone CI run of commit c8df655 (`bash .ci/run`) on 2026-12-20, here
-called CI c8df655. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C) and fast (ff,
-1.9 V, 85 C, low R and C). Rows with a sample count take fixed-seed mismatch draws at tt. The source column says
-what was simulated: the transistors with the dac extracted from its layout (Magic, capacitance only) and the other
-analog blocks from their schematics with junction areas and estimated wire loads, the schematic alone, or the
-real-number model with block figures simulated at the same corner and sample.
+Every figure below was measured by the clean-clone CI run of commit CIRUN (`bash .ci/run`) on 2026-12-20, here
+called CI CIRUN. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
+1.9 V, 85 C, low R and C) and fs_hot (fast nfet, slow pfet, 1.7 V, 85 C). Rows with a sample count take
+fixed-seed mismatch draws at tt, or at the corners that the row names. The source column says what was simulated:
+the transistors with the dac extracted from its layout (Magic, capacitance only) and the other analog blocks from
+their schematics with junction areas and estimated wire loads, the schematic alone, or the real-number model with
+block figures simulated at the same corner and sample.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI c8df655 |
-| Code error at five inputs (code_error) | at most 1.5 LSB | 1 LSB | slow and fast | transistors, extracted dac | CI c8df655 |
-| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | slow | transistors, extracted dac | CI c8df655 |
-| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 6.26 ns | slow, 10 uA, -40 C | transistors, extracted dac | CI c8df655 |
-| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.684 LSB | tt, sample 2 | model, extracted dac | CI c8df655 |
-| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.648 LSB | tt, sample 12 | model, extracted dac | CI c8df655 |
-| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.684 LSB, 4 of 30 over | tt, sample 2 | model, extracted dac | CI c8df655 |
-| DNL at slow and fast without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.112 LSB | slow | model, extracted dac | CI c8df655 |
-| INL at slow and fast without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.136 LSB | slow | model, extracted dac | CI c8df655 |
-| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 66.8 dB | fast | model, extracted dac | CI c8df655 |
-| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 201.3 uA | tt | transistors, extracted dac, logic as kit cells | CI c8df655 |
-| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | fast | model and transistors, extracted dac | CI c8df655 |
-| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.3 deg | slow, 30 uA | schematic | CI c8df655 |
-| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 49.9 deg | fast, -10 uA | schematic | CI c8df655 |
-| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 78.3 deg | slow, 40 uA | schematic | CI c8df655 |
-| First conversion after power-up (startup) | at most 1.5 LSB | 1 LSB | every corner | transistors, extracted dac | CI c8df655 |
-| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI c8df655 |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI c8df655 |
-| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI c8df655 |
-| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI c8df655 |
-| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI c8df655 |
-| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.082 LSB | tt | extracted dac | CI c8df655 |
-| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.67 LSB | fast, sample 2 | extracted dac | CI c8df655 |
-| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | tt, 10 uA | transistors, extracted dac | CI c8df655 |
-| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +76.4 nA | tt, 40 uA, sample 5 | transistors, extracted dac | CI c8df655 |
-| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.9 nA | fast, 40 uA | schematic | CI c8df655 |
+| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI CIRUN |
+| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI CIRUN |
+| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt, slow and fs_hot | transistors, extracted dac | CI CIRUN |
+| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.57 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI CIRUN |
+| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.277 LSB | tt, sample 28 | model, extracted dac | CI CIRUN |
+| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.229 LSB | tt, sample 22 | model, extracted dac | CI CIRUN |
+| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.277 LSB | tt, sample 28 | model, extracted dac | CI CIRUN |
+| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.175 LSB | fs_hot | model, extracted dac | CI CIRUN |
+| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.145 LSB | fs_hot | model, extracted dac | CI CIRUN |
+| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.175 and 0.145 LSB | fs_hot_low | model, extracted dac | CI CIRUN |
+| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.3 dB | tt | model, extracted dac | CI CIRUN |
+| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 220.0 uA | tt | transistors, extracted dac, logic as kit cells | CI CIRUN |
+| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI CIRUN |
+| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.7 deg | slow, 30 uA | schematic | CI CIRUN |
+| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI CIRUN |
+| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.2 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI CIRUN |
+| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 87.6 deg | slow | transistors, extracted dac | CI CIRUN |
+| First conversion after power-up (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI CIRUN |
+| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI CIRUN |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI CIRUN |
+| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI CIRUN |
+| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI CIRUN |
+| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI CIRUN |
+| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.117 LSB | fs_hot | extracted dac | CI CIRUN |
+| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.117 LSB | fs_hot_low | extracted dac | CI CIRUN |
+| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.367 LSB | slow, sample 28 | extracted dac | CI CIRUN |
+| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | CI CIRUN |
+| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +63.4 nA | tt, 40 uA, sample 14 | transistors, extracted dac | CI CIRUN |
+| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI CIRUN |
 
-Every row of the specification is met except the stretch DNL, which gates nothing. The rows marked own row are the
-project's. Of those, the dac's DNL under mismatch, the comparator threshold under mismatch and the comparator noise
+Every row of the specification is met, the stretch DNL included. The rows marked own row are the project's. Of
+those, the dac's DNL under mismatch at slow, the comparator threshold under mismatch and the comparator noise
 estimate are missed, and stand as open items with their recorded attempts (see Known limits). The converter's DNL
 and INL meet the specification in every mismatch sample, with each sample's own leg currents and thresholds in the
 model.
@@ -134,9 +138,9 @@ model.
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the input-referred noise is an
 estimate from .noise. The comparator_noise bench takes the noise that each memory holds on its gate in the learning
 state, the noise of the compare phase, and the noise that each track-and-hold memory holds in track, and refers
-them all to the input difference. The estimate reads 14.3 to 14.5 nA rms with 10 uA nodes and 28.3 to 29.0 nA rms
-with 40 uA nodes, about 0.18 LSB, over the three corners (CI c8df655). The comparator's own part reads 6.8 to 7.4
-nA and 16.6 to 17.9 nA, over its own budget of 10 nA at 40 uA.
+them all to the input difference. The estimate reads 14.1 to 14.5 nA rms with 10 uA nodes and 27.1 to 28.9 nA rms
+with 40 uA nodes, about 0.19 LSB, over the four corners (CI CIRUN). The comparator's own part reads 6.7 to 7.2
+nA and 16.1 to 17.6 nA, over its own budget of 10 nA at 40 uA.
 
 ## Model
 
@@ -158,24 +162,24 @@ to one named run. With tests/cases/model_ideal.txt the model gives the ideal tra
 
 ## Curves
 
-The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 2 at tt of CI c8df655
-(`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_2 PLOT_CORNER=fast`). The largest steps fall at the major
+The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 28 at tt of CI CIRUN
+(`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_28 PLOT_CORNER=tt`). The largest steps fall at the major
 transitions, where the legs' own mismatch adds up:
 
 ![DNL and INL against code](linearity.png)
 
-The output spectrum of the model at the corner with the lowest SFDR, fast of CI c8df655, for a -0.1 dBFS sine of
-983 cycles in 4096 conversions (119.995 kHz at 500 kS/s). SFDR is 66.8 dB and SNDR 49.8 dB (7.98 bits):
+The output spectrum of the model at the corner with the lowest SFDR, tt of CI CIRUN, for a -0.1 dBFS sine of
+983 cycles in 4096 conversions (119.995 kHz at 500 kS/s). SFDR is 67.3 dB and SNDR 50.0 dB (8.01 bits):
 
 ![Output spectrum](spectrum.png)
 
 The code against the input difference at tt: the model's staircase from the agreement bench's parameters, and the
-six transistor conversions of the same bench as points, from CI c8df655. The model and the transistors agree on
+six transistor conversions of the same bench as points, from CI CIRUN. The model and the transistors agree on
 every code at tt:
 
 ![Transfer function](transfer.png)
 
-The drawn dac, 686.3 um by 104.4 um, as `make picture` draws it from layout/dac.tcl: the two ladders interleaved
+The drawn dac, 983.9 um by 104.4 um, as `make picture` draws it from layout/dac.tcl: the two ladders interleaved
 unit by unit with a dummy unit at each end, the reference sinks interdigitated, each steering cell at its leg
 with its terminal cascode units under its switches and drivers, the shielded accumulator tracks above them, and a
 guard ring:
@@ -192,7 +196,7 @@ and III) from charge into current. Each block of that converter is replaced as f
 | charge packet in a CCD well | current held by a switched-current memory | CMOS offers no CCD. A held current adds at a node without loss. |
 | pipeline of conversion blocks | one pair of accumulator nodes used for ten cycles | A charge packet can be passed along a pipeline but a current cannot, so the conversion is serial. |
 | charge splitter | MOS R-2R ladder of identical nfet_01v8 units | The ladder divides a current in binary ratios set by device matching. In the kit's models the division holds over corners only with the units in strong inversion and the leg terminals held at one voltage, which set the unit and the steering. |
-| conditional transfer gate | two-way steering switch, a pair of switched cascodes | A current always needs a path, so every leg goes either to its node or to the dump. |
+| conditional transfer gate | two-way steering switch above a static terminal cascode | A current always needs a path, so every leg goes either to its node or to the dump. The static cascode holds the leg terminal, so the switch does not reach the division. |
 | duplicate scaling channels | one ladder for each side | Each side adds only to its own node, which keeps the comparison symmetric. |
 | cross-coupled differential charge replicators | a current memory on each node whose output is exchanged | Each memory learns its own node's current and then feeds the other node, so each node integrates the difference and the common mode cancels without a matched mirror. |
 | preamplifier and comparison stage | inverter-feedback current comparator on each node and a regenerative latch | Each node stays near its trip point, where the gain is highest. |
@@ -200,21 +204,20 @@ and III) from charge into current. Each block of that converter is replaced as f
 
 ## Known limits
 
-The figures are from CI c8df655 unless another run is named.
+The figures are from CI CIRUN unless another run is named.
 
-- The dac's leg currents under mismatch give a DNL of up to 0.60, 0.66 and 0.67 LSB at slow, tt and fast, against
-  the project's own budget of 0.25 LSB. The converter's DNL stays within 0.9 LSB in every sample, but 4 of 30
-  samples miss the stretch limit of 0.5 LSB. The single-finger cascodes of the short legs set the spread.
-- Under mismatch the comparator's threshold spreads from -20.0 to +34.4 nA with 10 uA nodes and from -48.9 to
-  +76.4 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to half an LSB that grows with
-  the node current, and the model carries each sample's own.
-- The comparator's noise estimate is 17.9 nA rms with 40 uA nodes against its 10 nA budget.
-- At the crossed corners outside the specification's three (doc/crossed_corners.rst, run with `make crossed`), the
-  dac's own DNL reaches 0.43 to 0.80 LSB at the low-supply hot crossings, because its cascode bias rises there.
-- The plan's block budgets for leg settling at slow, memory learning, gate-switch injection and node excursion are
-  still missed at block level, and the converter rows above are met with them.
-- One sample of the agreement bench takes 222 to 239 s against the 60 s target for a model bench sample, because
-  it includes a transistor run. A 10 us transient of the whole converter takes about 159 s at tt alone on one
-  core, within its 180 s target, but up to about 250 s when eight runs share the cores.
-
-signoff/pending lists each of these with its figure and its recorded attempts.
+- The dac's leg currents under mismatch give a DNL of up to 0.367 LSB at slow (one sample of 30 over), 0.249 LSB
+  at tt and fs_hot and 0.202 LSB at fast, against the project's own budget of 0.25 LSB. The converter's DNL stays
+  within 0.28 LSB in every sample. The ratio of the P and N reference sinks, which run in triode, and a systematic
+  error at slow set the mid-scale code.
+- Under mismatch the comparator's threshold spreads from -29.4 to +30.2 nA with 10 uA nodes and from -56.0 to
+  +63.4 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to 0.4 LSB that grows with the
+  node current, and the model carries each sample's own.
+- The comparator's noise estimate is 17.6 nA rms with 40 uA nodes against its 10 nA budget.
+- The comparator's memories learn a step to within 24 to 59 nA rather than 10 nA, and the model applies one
+  static threshold, so conversions right after legs 1 and 2 can differ from the model's by a code near those
+  transitions. cm_shift is read on the 127/128 transition, which hides an offset drift of up to 2 LSB.
+- Each accumulator node carries 267 to 285 fF, above the plan's 200 fF, and the isolated p-wells of the
+  comparator and track-and-holds carry no well junction in simulation.
+- The plan's block budgets for memory learning, gate-switch injection and node excursion are still missed at block
+  level, and the converter rows above are met with them.
