@@ -3,9 +3,10 @@
 + EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD VSS
 
 * dump supply
-XMDS DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Holds the dump one source-gate voltage below VDD, near the level at which the comparator holds ACCP
-* and ACCN, so a cascode drain barely moves when its leg is steered.
+XMDS DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Holds the dump one source-gate voltage below VDD, within 0.05 V of the level where the comparator holds
+* ACCP and ACCN at every corner, so a cascode drain barely moves when its leg is steered. At L=1 the dump
+* sat 0.07 to 0.17 V lower, and the dac's DNL at slow read 0.08 LSB in place of 0.02.
 
 * P side
 XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58

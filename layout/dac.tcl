@@ -16,7 +16,7 @@ set termination_units 1
 set units_per_row 16
 
 # Dump supply pfet (W L)
-set dump_supply {16 1}
+set dump_supply {16 0.5}
 
 # Steering switches and their drivers (W L)
 set driver {

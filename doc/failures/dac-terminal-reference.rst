@@ -108,8 +108,14 @@ below is the 30-sample set of dac_dnl on the extracted dac, except where noted:
 | W=3 (slow, tt from another draw of samples) | 0.35 / 0.21 / 0.29 / 0.33 |
 | W=2 L=4 cascode units, tap W=3.5 and 4 (schematic) | 0.30 and 0.32 at slow, 0.25 and 0.21 at fs_hot |
 | ladder units W=8 L=16 (schematic, no mismatch run) | VGL reaches 1.60 V at fs_hot, the headroom problem again |
+| W=4, dump pfet W=32 L=1 so the dump sits at the accumulator level (schematic) | 0.29 / 0.20 / 0.19 / 0.23 |
+| W=4, dump pfet W=16 L=0.5 (as built; the W=32 pfet failed DRC in the layout) | 0.25 / 0.20 / 0.18 / 0.21 |
 
-The draws change with the netlist, so one draw of 30 moves the worst sample by up to 0.15 LSB between
-otherwise similar runs. The next step is the reference sinks: a longer or narrower sink raises its
+The dump pfet first held the dump 0.07 to 0.17 V below the accumulator level, which tilted the division
+with temperature: the dumped legs' terminals sat lower than the measured one's. A shorter dump pfet holds it
+within 0.05 V at every corner, and cut the systematic error of the mid-scale code at slow from -18 to -4 nA;
+the dac's DNL without mismatch is now 0.017 to 0.095 LSB at the four corners. The worst of 30 samples at slow
+still misses 0.25 LSB by 0.002 LSB. The draws change with the netlist, so one draw of 30 moves the worst sample
+by up to 0.15 LSB between otherwise similar runs. The next step is the reference sinks: a longer or narrower sink raises its
 overdrive in triode and cuts the ratio spread, but every copy of VBN (the bias diode, XMN1 and the clock
 generator) must change with it.
