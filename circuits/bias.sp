@@ -72,10 +72,10 @@ XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=
 XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 * 128 units at 20 uA, the terminal cascodes' current density
 XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* XMQ1 is a ladder unit, which acts as a W=2 device 4 um long, so TAP sits two thirds of the way up the
-* stack; its width was chosen with dac_dnl and its mismatch set at tt, slow, fast and fs_hot. Every
-* device of this stack is four copies of the VGL stack's own at four times its current, so the two stacks
-* keep one geometry.
+* XMQ1 is a ladder unit, which acts as a W=2 device 4 um long, so TAP sits three quarters of the way
+* up the stack; its width was chosen with dac_dnl and its mismatch set at tt, slow, fast and fs_hot.
+* Every device of this stack is four copies of the VGL stack's own at four times its current, so the two
+* stacks keep one geometry.
 XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4

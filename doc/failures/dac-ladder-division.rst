@@ -104,3 +104,10 @@ at tt and 1 MHz with every leg steered to the node (71 fF as built):
 Only W=2 L=4 fingers meet the row at tt, and they break the converter. The cascode gates, switched
 between VSS and VCL, then hold about 34 pF against the 7 pF that decouples VCL. The fingers stay at
 W=0.5 L=1 and the XMCL width at 1.3 um, and the row remains open.
+
+Outcome
+-------
+
+The steering cell was rebuilt with a static terminal cascode under its switch, the ladder units became W=4
+L=8, and the terminal level now comes from a stack of ladder-like units. The attempts and figures of that
+work are in the note on the leg terminal level over temperature (dac-terminal-reference).
