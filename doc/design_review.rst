@@ -252,7 +252,7 @@ same columns. No limit was eased. E2 and E4 are open.
        VSS shields 3 um apart, with its ports at the middle of each track, so the extraction puts about 80 fF on
        each node where it put 184 fF. The node carries 267 to 285 fF near the crossing in all, above the plan's
        200 fF, and the inverter compensation capacitors grew from 8 to 13 um square. comparator_stability reads
-       57.8 to 93.3 deg over the four corners (CI run of CIRUN).
+       57.8 to 93.3 deg over the four corners (CI run of 55432d1).
      - comparator_stability at every locked corner on the extracted dac; the node capacitance that
        comparator_loop prints; the 200 fF budget stands in signoff/pending
    * - E2
@@ -285,8 +285,8 @@ same columns. No limit was eased. E2 and E4 are open.
        path from VBN through XMN1 and the pfet mirror to the replica's gate biases also returns to the pin, with
        the converter's own blocks on VBN and the pin's source. The replica cascode takes its gate from a
        reference of its own (VCSR), because the decoupling that VCS needs put a pole into this loop (41 deg at
-       tt with 3.6 pF on a shared line). bias_stability reads 87.6 to 91.4 deg over the four corners (CI run of
-       CIRUN).
+       tt with 3.6 pF on a shared line). bias_stability reads 86.4 to 89.9 deg over the four corners (CI run of
+       55432d1).
      - bias_stability at every locked corner
    * - E6
      - At 1.7 V and 85 C the leg terminals sat an lvt source-gate voltage below VCL, which rose when hot, and the
@@ -298,18 +298,19 @@ same columns. No limit was eased. E2 and E4 are open.
        units, which follows the legs' pinch-off over temperature and process. The ladder units are now L=8, so
        VGL keeps headroom at fs_hot. The dac_dnl and dac_legs decks hold the nodes at the level of a learning
        comparator at the corner they run, which the convert bench confirms (it prints the node level at the end
-       of every sample phase). fs_hot is a locked corner, and signoff/crossed.toml judges the dac's DNL and the
-       model's DNL and INL at the eight crossings in CI. dac_dnl reads 0.017 to 0.117 LSB at the four corners and
-       0.067 to 0.117 LSB at the crossings, and the model without mismatch at most 0.175 LSB DNL and 0.145 LSB
-       INL at the crossings; every converter row is met at fs_hot (CI run of CIRUN).
+       of every sample phase), and the dump pfet holds the dump within 0.05 V of that level. fs_hot is a locked
+       corner, and signoff/crossed.toml judges the dac's DNL and the model's DNL and INL at the eight crossings
+       in CI. dac_dnl reads 0.017 to 0.095 LSB at the four corners and
+       0.018 to 0.095 LSB at the crossings, and the model without mismatch at most 0.153 LSB DNL and 0.123 LSB
+       INL at the crossings; every converter row is met at fs_hot (CI run of 55432d1).
      - every row at fs_hot; dac_dnl, dnl and inl at the eight crossings (signoff/crossed.toml); the convert
        bench at the three hot 1.7 V crossings (make crossed)
    * - E7
      - The switched cascodes also set the leg terminals, so the dac's worst of 30 samples was 0.60 to 0.67 LSB.
      - serious
      - The static cascode sets the terminal and the switch above it no longer reaches the leg. The terminal
-       spread of leg 1 is 0.21 mV sigma (W=1 L=4 units, 64 of them). The worst of 30 samples is now 0.367 LSB at slow
-       and 0.249, 0.202 and 0.249 LSB at tt, fast and fs_hot (CI run of CIRUN),
+       spread of leg 1 is 0.21 mV sigma (W=1 L=4 units, 64 of them). The worst of 30 samples is now 0.252 LSB at slow
+       and 0.201, 0.184 and 0.213 LSB at tt, fast and fs_hot (CI run of 55432d1),
        still above 0.25 LSB at slow: the P and N reference sinks' ratio, in triode, and a systematic error at
-       slow set the mid-scale code (doc/failures/dac-terminal-reference.rst). dnl_stretch is met at 0.277 LSB.
+       slow set the mid-scale code (doc/failures/dac-terminal-reference.rst). dnl_stretch is met at 0.203 LSB.
      - dac_dnl_mismatch at every locked corner (in signoff/pending); dnl_stretch

@@ -87,8 +87,8 @@ Within each cycle the comparator works to this schedule:
 
 ## Performance
 
-Every figure below was measured by the clean-clone CI run of commit CIRUN (`bash .ci/run`) on 2026-12-20, here
-called CI CIRUN. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
+Every figure below was measured by the clean-clone CI run of commit 55432d1 (`bash .ci/run`) on 2026-12-20, here
+called CI 55432d1. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
 1.9 V, 85 C, low R and C) and fs_hot (fast nfet, slow pfet, 1.7 V, 85 C). Rows with a sample count take
 fixed-seed mismatch draws at tt, or at the corners that the row names. The source column says what was simulated:
 the transistors with the dac extracted from its layout (Magic, capacitance only) and the other analog blocks from
@@ -97,35 +97,35 @@ block figures simulated at the same corner and sample.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI CIRUN |
-| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI CIRUN |
-| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt, slow and fs_hot | transistors, extracted dac | CI CIRUN |
-| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.57 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI CIRUN |
-| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.277 LSB | tt, sample 28 | model, extracted dac | CI CIRUN |
-| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.229 LSB | tt, sample 22 | model, extracted dac | CI CIRUN |
-| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.277 LSB | tt, sample 28 | model, extracted dac | CI CIRUN |
-| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.175 LSB | fs_hot | model, extracted dac | CI CIRUN |
-| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.145 LSB | fs_hot | model, extracted dac | CI CIRUN |
-| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.175 and 0.145 LSB | fs_hot_low | model, extracted dac | CI CIRUN |
-| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.3 dB | tt | model, extracted dac | CI CIRUN |
-| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 220.0 uA | tt | transistors, extracted dac, logic as kit cells | CI CIRUN |
-| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI CIRUN |
-| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.7 deg | slow, 30 uA | schematic | CI CIRUN |
-| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI CIRUN |
-| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.2 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI CIRUN |
-| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 87.6 deg | slow | transistors, extracted dac | CI CIRUN |
-| First conversion after power-up (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI CIRUN |
-| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI CIRUN |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI CIRUN |
-| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI CIRUN |
-| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI CIRUN |
-| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI CIRUN |
-| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.117 LSB | fs_hot | extracted dac | CI CIRUN |
-| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.117 LSB | fs_hot_low | extracted dac | CI CIRUN |
-| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.367 LSB | slow, sample 28 | extracted dac | CI CIRUN |
-| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | CI CIRUN |
-| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +63.4 nA | tt, 40 uA, sample 14 | transistors, extracted dac | CI CIRUN |
-| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI CIRUN |
+| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI 55432d1 |
+| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI 55432d1 |
+| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt, slow and fs_hot | transistors, extracted dac | CI 55432d1 |
+| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.31 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI 55432d1 |
+| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.203 LSB | tt, sample 16 | model, extracted dac | CI 55432d1 |
+| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.226 LSB | tt, sample 16 | model, extracted dac | CI 55432d1 |
+| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.203 LSB | tt, sample 16 | model, extracted dac | CI 55432d1 |
+| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.153 LSB | fs_hot | model, extracted dac | CI 55432d1 |
+| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.121 LSB | fs_hot | model, extracted dac | CI 55432d1 |
+| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.153 and 0.123 LSB | fs_hot_low and ff_hot_low | model, extracted dac | CI 55432d1 |
+| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.2 dB | fast | model, extracted dac | CI 55432d1 |
+| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 234.5 uA | tt | transistors, extracted dac, logic as kit cells | CI 55432d1 |
+| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI 55432d1 |
+| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.7 deg | slow, 30 uA | schematic | CI 55432d1 |
+| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI 55432d1 |
+| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.2 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI 55432d1 |
+| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 86.4 deg | slow | transistors, extracted dac | CI 55432d1 |
+| First conversion after power-up (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI 55432d1 |
+| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI 55432d1 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI 55432d1 |
+| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI 55432d1 |
+| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI 55432d1 |
+| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI 55432d1 |
+| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.095 LSB | fs_hot | extracted dac | CI 55432d1 |
+| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.095 LSB | fs_hot_low | extracted dac | CI 55432d1 |
+| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.252 LSB | slow, sample 16 | extracted dac | CI 55432d1 |
+| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | +0.50 nA | slow | transistors, extracted dac | CI 55432d1 |
+| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +63.3 nA | tt, 40 uA, sample 14 | transistors, extracted dac | CI 55432d1 |
+| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI 55432d1 |
 
 Every row of the specification is met, the stretch DNL included. The rows marked own row are the project's. Of
 those, the dac's DNL under mismatch at slow, the comparator threshold under mismatch and the comparator noise
@@ -139,7 +139,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 estimate from .noise. The comparator_noise bench takes the noise that each memory holds on its gate in the learning
 state, the noise of the compare phase, and the noise that each track-and-hold memory holds in track, and refers
 them all to the input difference. The estimate reads 14.1 to 14.5 nA rms with 10 uA nodes and 27.1 to 28.9 nA rms
-with 40 uA nodes, about 0.19 LSB, over the four corners (CI CIRUN). The comparator's own part reads 6.7 to 7.2
+with 40 uA nodes, about 0.19 LSB, over the four corners (CI 55432d1). The comparator's own part reads 6.7 to 7.2
 nA and 16.1 to 17.6 nA, over its own budget of 10 nA at 40 uA.
 
 ## Model
@@ -162,19 +162,19 @@ to one named run. With tests/cases/model_ideal.txt the model gives the ideal tra
 
 ## Curves
 
-The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 28 at tt of CI CIRUN
-(`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_28 PLOT_CORNER=tt`). The largest steps fall at the major
+The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 16 at tt of CI 55432d1
+(`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_16 PLOT_CORNER=fast`). The largest steps fall at the major
 transitions, where the legs' own mismatch adds up:
 
 ![DNL and INL against code](linearity.png)
 
-The output spectrum of the model at the corner with the lowest SFDR, tt of CI CIRUN, for a -0.1 dBFS sine of
-983 cycles in 4096 conversions (119.995 kHz at 500 kS/s). SFDR is 67.3 dB and SNDR 50.0 dB (8.01 bits):
+The output spectrum of the model at the corner with the lowest SFDR, fast of CI 55432d1, for a -0.1 dBFS sine of
+983 cycles in 4096 conversions (119.995 kHz at 500 kS/s). SFDR is 67.2 dB and SNDR 49.6 dB (7.94 bits):
 
 ![Output spectrum](spectrum.png)
 
 The code against the input difference at tt: the model's staircase from the agreement bench's parameters, and the
-six transistor conversions of the same bench as points, from CI CIRUN. The model and the transistors agree on
+six transistor conversions of the same bench as points, from CI 55432d1. The model and the transistors agree on
 every code at tt:
 
 ![Transfer function](transfer.png)
@@ -204,14 +204,14 @@ and III) from charge into current. Each block of that converter is replaced as f
 
 ## Known limits
 
-The figures are from CI CIRUN unless another run is named.
+The figures are from CI 55432d1 unless another run is named.
 
-- The dac's leg currents under mismatch give a DNL of up to 0.367 LSB at slow (one sample of 30 over), 0.249 LSB
-  at tt and fs_hot and 0.202 LSB at fast, against the project's own budget of 0.25 LSB. The converter's DNL stays
-  within 0.28 LSB in every sample. The ratio of the P and N reference sinks, which run in triode, and a systematic
+- The dac's leg currents under mismatch give a DNL of up to 0.252 LSB at slow (one sample of 30 over), 0.201 LSB
+  at tt, 0.184 LSB at fast and 0.213 LSB at fs_hot, against the project's own budget of 0.25 LSB. The converter's
+  DNL stays within 0.21 LSB in every sample. The ratio of the P and N reference sinks, which run in triode, and a systematic
   error at slow set the mid-scale code.
-- Under mismatch the comparator's threshold spreads from -29.4 to +30.2 nA with 10 uA nodes and from -56.0 to
-  +63.4 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to 0.4 LSB that grows with the
+- Under mismatch the comparator's threshold spreads from -29.4 to +30.2 nA with 10 uA nodes and from -57.0 to
+  +63.3 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to 0.4 LSB that grows with the
   node current, and the model carries each sample's own.
 - The comparator's noise estimate is 17.6 nA rms with 40 uA nodes against its 10 nA budget.
 - The comparator's memories learn a step to within 24 to 59 nA rather than 10 nA, and the model applies one
