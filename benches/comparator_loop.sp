@@ -22,7 +22,7 @@ CCMP CMP 0 10f
 IIREF 0 IREF 20u
 RIREF IREF 0 100Meg
 CIREF IREF 0 1p
-Xbias IREF VBN VGL VCS VCN VDD 0 bias
+Xbias IREF VBN VGL VCS VCN 0 VDD 0 bias
 
 * dac, leg 1 of each ladder on in track as in the converter, and every leg in the dump in hold, so
 * there it loads the nodes without taking current from them

@@ -26,7 +26,7 @@ ID ACCP ACCN 0
 IIREF 0 IREF 20u
 RIREF IREF 0 100Meg
 CIREF IREF 0 1p
-XBIAS IREF VBN VGL VCS VCN VDD 0 bias
+XBIAS IREF VBN VGL VCS VCN 0 VDD 0 bias
 ITH 0 THIN {iin} ac 0
 RTH THIN 0 100Meg
 CTH THIN 0 1p

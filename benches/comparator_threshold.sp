@@ -67,7 +67,7 @@ RTESTP ACCP 0 100Meg
 RTESTN ACCN 0 100Meg
 
 * blocks, with the wire estimates of the top level
-Xbias IREF VBN VGL VCS VCN VDD 0 bias
+Xbias IREF VBN VGL VCS VCN 0 VDD 0 bias
 Xclkgen CLK PH_SAMPLE PH_COMPARE STROBE CLK_SAR VBN VDD 0 clkgen
 XthP INP ACCP TRACK VCN VDD 0 th
 XthN INN ACCN TRACK VCN VDD 0 th

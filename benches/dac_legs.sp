@@ -65,7 +65,7 @@ VEN_N7 EDRV_N7 0 PWL(0 {vdd} 50n {vdd} 51n 0 2300n 0 2301n {vdd})
 RSRC_N7 EDRV_N7 EN_N7 100
 
 * blocks
-X1 IREF VBN VGL VCS VCN VDD 0 bias
+X1 IREF VBN VGL VCS VCN 0 VDD 0 bias
 X2 VBN VGL VCS ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
 + EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 VDD 0 dac
 * VCN load, the track-and-hold cascode gates, estimated at 50 fF

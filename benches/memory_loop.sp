@@ -24,7 +24,7 @@ CCMP CMP 0 10f
 IIREF 0 IREF 20u
 RIREF IREF 0 100Meg
 CIREF IREF 0 1p
-Xbias IREF VBN VGL VCS VCN VDD 0 bias
+Xbias IREF VBN VGL VCS VCN 0 VDD 0 bias
 
 * dac, leg 1 of each ladder on in track as in the converter, and in hold only where iacc needs it
 Xdac VBN VGL VCS ACCP ACCN EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7

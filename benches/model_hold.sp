@@ -32,7 +32,7 @@ VACCN ACCN 0 {vacc}
 IIREF 0 IREF 20u
 RIREF IREF 0 100Meg
 CIREF IREF 0 1p
-Xbias IREF VBN VGL VCS VCN VDD 0 bias
+Xbias IREF VBN VGL VCS VCN 0 VDD 0 bias
 Cw_vcn VCN 0 5f
 
 XthP INP ACCP TRACK VCN VDD 0 th

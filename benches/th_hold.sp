@@ -27,7 +27,7 @@ VOUT OUT 0 {vout}
 IIREF 0 IREF 20u
 RIREF IREF 0 100Meg
 CIREF IREF 0 1p
-XBIAS IREF VBN VGL VCS VCN VDD 0 bias
+XBIAS IREF VBN VGL VCS VCN 0 VDD 0 bias
 Cw_vcn VCN 0 5f
 
 XDUT IN OUT TRACK VCN VDD 0 th

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias IREF VBN VGL VCS VCN VDD VSS
+.subckt bias IREF VBN VGL VCS VCN START VDD VSS
 
 * reference diode
 XMD D0 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -40,29 +40,75 @@ XMTP VBN VSS IREF VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=
 * completes the transmission gate, and its drain junction clamps the pin near VDD before the mirror starts
 
 * mirrored reference for the pfet sources
-XMN1 PD VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6.5 L=20 ad=1.885 as=1.885 pd=13.58 ps=13.58
-* about a fifth of the reference diode width, for about 5 uA at its higher drain voltage
-XMP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1 PG VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.35 L=20 ad=1.26 as=1.26 pd=9.28 ps=9.28
+* 5 uA: the reference diode runs in triode at D0 while this copy is saturated, so it takes a
+* seventh of the diode's width, not a quarter
+XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * L=2 for matching among the pfet copies; the low current density leaves the copies saturated down
 * to about 0.15 V across them, which VGL and VCS need at 85 C on a 1.7 V supply
-XMP1 VGL PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* one to one, about 5 uA into the VGL stack
-XMP2 VCS PD VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMP4 VCSR PD VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* four to one, about 20 uA into each terminal reference, so VCS recovers from its power-up overshoot
-* before the first conversion
-XMP3 VCN PD VDD VDD sky130_fd_pr__pfet_01v8 W=52.8 L=2 ad=15.31 as=15.31 pd=106.18 ps=106.18
-* about 20 uA into the VCN diode, for about 12 kOhm at VCN
+XMP1 VGL PG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* one to one, 5 uA into the VGL stack
+XMP2 VCS PG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP4 VCSR PG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* four to one, 20 uA into each terminal reference
+XMP3 VCN PG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* four to one, 20 uA into the VCN diode, for about 12 kOhm at VCN
 
 * ladder gate reference
-XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 * in series a quarter of one ladder unit's W/L at a quarter of the ladder current, so the two replicate
 * the ladder above node A
-XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46
+XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46
+XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46
 * three wide devices below hold G2 where node A sits
+
+* start-up drive of the ladder gate line
+* While START is high, sixteen more copies of the VGL stack and its 5 uA feed join the line at the
+* same current density, so VGL comes up about sixteen times faster and at the level it keeps. When
+* START falls the copies are cut off behind a transmission gate and their gates pulled to VSS, so the
+* gate charge that they give up does not land on VGL.
+XMSTN STARTB START VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum inverter
+XMSTP STARTB START VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice the nfet width for balanced edges
+XMBP BP PG VDD VDD sky130_fd_pr__pfet_01v8 W=5.8 L=1 ad=1.68 as=1.68 pd=12.18 ps=12.18 mult=16 m=16
+* sixteen copies of XMP1 with a sixth of its gate area, so the mirror gate barely sees them switch; W/L set for the same current at L=1
+XMBS BG STARTB BP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* at the drain and wide, so the copies keep their ratio 0.16 V from VDD at 85 C
+XMBG1 BG BG BG1 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=16 m=16
+XMBG2 BG1 BG BG2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=16 m=16
+XMBG3 BG2 BG BG3 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=16 m=16
+XMBG4 BG3 BG BG4 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=16 m=16
+XMBG5 BG4 BG VSS VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=16 m=16
+* sixteen copies of the VGL stack
+XMBTN BG START VGL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBTP BG STARTB VGL VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* transmission gate to the line, about 1 kOhm near 1.4 V
+XMBD BG STARTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* empties the copies' gates while START is low
+
+* start-up pull-down of the terminal reference
+* VCS overshoots while the supply ramps and comes back only through the small excess of its stack
+* over its pfet feed, so while START is high an amplifier sinks VCS down to VCSR, which carries the
+* same stack on a fifth of the capacitance and settles first.
+XMKT KT VBN KTS VSS sky130_fd_pr__nfet_01v8 W=4.35 L=20 ad=1.26 as=1.26 pd=9.28 ps=9.28
+* tail, 5 uA like XMN1
+XMKE KTS START VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail switch
+XMK1 KD VCS KT VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK2 KO VCSR KT VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair
+XMK3 KD KD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK4 KO KD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, so KO rises while VCS is above VCSR
+XMKS VCS KO VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink, up to about 100 uA
+XMKD KO STARTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the sink off while START is low
+XMKU KD STARTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and the mirror off with it
 
 * leg terminal reference
 * The same stack as the VGL one with its top device shortened, so its top node TAP sits where a leg
@@ -71,15 +117,15 @@ XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=
 * cascode gate voltage, so every leg terminal sits at TAP.
 XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 * 128 units at 20 uA, the terminal cascodes' current density
-XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=2.72 L=8 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 mult=4 m=4
 * XMQ1 is a ladder unit, which acts as a W=2 device 4 um long, so TAP sits three quarters of the way
 * up the stack; its width was chosen with dac_dnl and its mismatch set at tt, slow, fast and fs_hot.
 * Every device of this stack is four copies of the VGL stack's own at four times its current, so the two
 * stacks keep one geometry.
-XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=4 m=4
+XMQ3 Q2 VGL Q3 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=4 m=4
+XMQ4 Q3 VGL Q4 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=4 m=4
+XMQ5 Q4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=4 m=4
 XCCS1 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCS2 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCS3 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -89,11 +135,11 @@ XCCS4 VCS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * replica cascode gate reference, the same stack again
 XMCRR VCSR VCSR TAPR VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
-XMQR1 TAPR VGL QR1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMQR2 QR1 VGL QR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-XMQR3 QR2 VGL QR3 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-XMQR4 QR3 VGL QR4 VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-XMQR5 QR4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMQR1 TAPR VGL QR1 VSS sky130_fd_pr__nfet_01v8 W=2.72 L=8 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 mult=4 m=4
+XMQR2 QR1 VGL QR2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=4 m=4
+XMQR3 QR2 VGL QR3 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=4 m=4
+XMQR4 QR3 VGL QR4 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=4 m=4
+XMQR5 QR4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=4 m=4
 
 * track-and-hold cascode gate
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=5.18 ps=5.18
@@ -119,7 +165,17 @@ Cw_RM5 RM5 VSS 2f
 Cw_RM6 RM6 VSS 2f
 Cw_RM7 RM7 VSS 2f
 Cw_RMT RMT VSS 2f
-Cw_PD PD VSS 10f
+Cw_PG PG VSS 10f
+Cw_BP BP VSS 5f
+Cw_BG BG VSS 10f
+Cw_KT KT VSS 2f
+Cw_KD KD VSS 2f
+Cw_KO KO VSS 2f
+Cw_BG1 BG1 VSS 5f
+Cw_BG2 BG2 VSS 5f
+Cw_BG3 BG3 VSS 5f
+Cw_BG4 BG4 VSS 5f
+Cw_STARTB STARTB VSS 2f
 Cw_G1 G1 VSS 2f
 Cw_G2 G2 VSS 2f
 Cw_G3 G3 VSS 2f

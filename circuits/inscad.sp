@@ -1,9 +1,9 @@
 * Inscad analog top level
 .subckt inscad INP INN IREF CLK TRACK EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
-+ EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 CMP CLK_SAR VDD VSS
++ EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 CMP CLK_SAR START VDD VSS
 
 * bias and clocks
-Xbias IREF VBN VGL VCS VCN VDD VSS bias
+Xbias IREF VBN VGL VCS VCN START VDD VSS bias
 Xclkgen CLK PH_SAMPLE PH_COMPARE STROBE CLK_SAR VBN VDD VSS clkgen
 
 * input track-and-holds
