@@ -23,6 +23,7 @@ module inscad_model (
   logic       cmp = 1'b0;
   logic       track;
   logic [7:1] en_p, en_n;
+  logic       start;
 
   // Parameters
   real   weight_p [1:7];
@@ -61,7 +62,8 @@ module inscad_model (
     .en_p  (en_p),
     .en_n  (en_n),
     .dout  (dout),
-    .done  (done)
+    .done  (done),
+    .start (start)
   );
 
   // Split a line into words, dropping any comment

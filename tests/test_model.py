@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -14,6 +15,15 @@ IREF = 20e-6
 LSB = 2 * IREF / 256
 BENCHES = ["linearity", "codes", "sine"]
 CENTRE_CODES = [3, 65, 127, 128, 190, 252]
+
+
+def rtl_constant(name):
+    """An integer localparam of the SAR logic, read from its source."""
+    with open(os.path.join(ROOT, "rtl", "inscad_sar.sv")) as handle:
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", handle.read())
+    if len(found) != 1:
+        raise AssertionError(f"rtl/inscad_sar.sv does not give {name} exactly once")
+    return int(found[0])
 
 
 def ideal_code(difference):
@@ -99,10 +109,12 @@ class ModelBenches(unittest.TestCase):
         samples, cycles = 64, 15
         rows = self.run_bench("sine", "model_ideal.txt", f"+samples={samples}", f"+cycles={cycles}")
         self.assertEqual([int(row[0]) for row in rows], list(range(samples)))
-        # TRACK first falls 920 ns after the start, after reset and its two-stage release
+        # CLK_SAR first rises 520 ns after the start, after reset release, and TRACK first falls at its
+        # edge 3 + WAKE_CYCLES, after the two-stage release, the RESET cycle and the wake count
+        first_sample = 520e-9 + (2 + rtl_constant("WAKE_CYCLES")) * 200e-9
         amplitude = IREF * 10 ** (-0.1 / 20)
         frequency = cycles / samples * 500e3
-        expected = [ideal_code(amplitude * math.sin(2 * math.pi * frequency * (920e-9 + index * 2e-6)))
+        expected = [ideal_code(amplitude * math.sin(2 * math.pi * frequency * (first_sample + index * 2e-6)))
                     for index in range(samples)]
         self.assertEqual([int(row[1]) for row in rows], expected)
 
