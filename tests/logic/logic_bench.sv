@@ -50,15 +50,18 @@ module logic_bench;
 
   // Apply a difference while the model tracks and check the code that follows
   task automatic convert(input real difference, input real common, input int expected, input string what);
-    int cycles;
+    int cycles, limit;
+
+    // Allow for the wake count, which holds the first TRACK after reset
+    limit = WAIT_CYCLES + model.sar.WAKE_CYCLES;
 
     cycles = 0;
-    while (model.track !== 1'b1 && cycles < WAIT_CYCLES) begin
+    while (model.track !== 1'b1 && cycles < limit) begin
       @(negedge clk);
       cycles++;
     end
     if (model.track !== 1'b1) begin
-      fail($sformatf("%s: TRACK did not rise within %0d cycles", what, WAIT_CYCLES));
+      fail($sformatf("%s: TRACK did not rise within %0d cycles", what, limit));
       return;
     end
     inp = common + difference / 2.0;
@@ -68,10 +71,10 @@ module logic_bench;
     do begin
       @(negedge clk);
       cycles++;
-    end while (done !== 1'b1 && cycles < WAIT_CYCLES);
+    end while (done !== 1'b1 && cycles < limit);
     conversions++;
     if (done !== 1'b1) begin
-      fail($sformatf("%s: no DONE within %0d cycles for %.6f uA", what, WAIT_CYCLES, difference * 1.0e6));
+      fail($sformatf("%s: no DONE within %0d cycles for %.6f uA", what, limit, difference * 1.0e6));
       return;
     end
     if (dout !== expected[7:0])
@@ -100,6 +103,39 @@ module logic_bench;
     done_before = (done === 1'b1);
     if (reset_seen && ($isunknown(dout) || $isunknown(done)))
       fail($sformatf("dout %b done %b unknown at %0t", dout, done, $time));
+  end
+
+  // Check TRACK, DONE and START after every CLK_SAR edge: in reset both track-and-holds hold and the
+  // start-up drive is on, and after release come two synchronizer edges, one RESET cycle, the wake
+  // TRACK, then SIGN, ADD1 to ADD7, RESET and a one-cycle TRACK in every conversion
+  int edges = 0;
+  int wakes = 0;
+  always @(posedge model.clk_sar) begin
+    int  first_sign, step;
+    bit  want_track, want_done, want_start;
+    #1;
+    if (rst_n !== 1'b1) begin
+      edges = 0;
+      if (reset_seen && (model.track !== 1'b0 || done !== 1'b0 || model.start !== 1'b1))
+        fail($sformatf("in reset at %0t: track %b done %b start %b, expected 0 0 1", $time, model.track, done,
+                       model.start));
+    end else begin
+      edges++;
+      first_sign = 3 + model.sar.WAKE_CYCLES;
+      if (edges < first_sign) begin
+        want_track = (edges >= 3);
+        want_done = 1'b0;
+      end else begin
+        step = (edges - first_sign) % 10;
+        want_track = (step == 9);
+        want_done = (step == 8);
+      end
+      want_start = (edges < 3 + model.sar.START_CYCLES);
+      if (edges == first_sign && model.track === 1'b0) wakes++;
+      if (model.track !== want_track || done !== want_done || model.start !== want_start)
+        fail($sformatf("edge %0d after reset release at %0t: track %b done %b start %b, expected %b %b %b", edges,
+                       $time, model.track, done, model.start, want_track, want_done, want_start));
+    end
   end
 
   initial begin
@@ -169,7 +205,9 @@ module logic_bench;
       convert(difference, common, ideal_code(difference), $sformatf("random input %0d", run));
     end
 
-    $display("logic bench: %0d conversions, %0d DONE pulses", conversions, done_pulses);
+    $display("logic bench: %0d conversions, %0d DONE pulses, %0d wake counts of %0d cycles", conversions, done_pulses,
+             wakes, model.sar.WAKE_CYCLES);
+    if (wakes != 2) fail($sformatf("%0d wake counts ended on time, expected one after each of the two resets", wakes));
     $display("failures = %0d", failures);
     $finish;
   end

@@ -13,6 +13,7 @@ module sar_tb;
   logic [7:1] en_p, en_n;
   logic [7:0] dout;
   logic       done;
+  logic       start;
 
   real input_p, input_n, held_p, held_n;
   int  failures = 0;
@@ -70,13 +71,43 @@ module sar_tb;
     end
   end
 
+  // Check track, done and start after every edge against the sequence that reset release starts:
+  // two synchronizer edges, one RESET cycle, the wake TRACK, then SIGN, ADD1 to ADD7, RESET and TRACK
+  int edges = 0;
+  always @(posedge clk) begin
+    int first_sign, step;
+    logic want_track, want_done, want_start;
+    #1;
+    if (rst_n !== 1'b1) begin
+      edges = 0;
+    end else begin
+      edges++;
+      first_sign = 3 + dut.WAKE_CYCLES;
+      if (edges < first_sign) begin
+        want_track = (edges >= 3);
+        want_done = 1'b0;
+      end else begin
+        step = (edges - first_sign) % 10;
+        want_track = (step == 9);
+        want_done = (step == 8);
+      end
+      want_start = (edges < 3 + dut.START_CYCLES);
+      checks++;
+      if (track !== want_track || done !== want_done || start !== want_start) begin
+        failures++;
+        $display("FAIL at %0t, edge %0d after reset release: track %b done %b start %b, expected %b %b %b",
+                 $time, edges, track, done, start, want_track, want_done, want_start);
+      end
+    end
+  end
+
   initial begin
     input_p = 20e-6;
     input_n = 20e-6;
     #450 rst_n = 1'b1;
-    if (dout !== 8'd0 || done !== 1'b0 || track !== 1'b1) begin
+    if (dout !== 8'd0 || done !== 1'b0 || track !== 1'b0 || start !== 1'b1) begin
       failures++;
-      $display("FAIL reset state: dout %0d done %b track %b", dout, done, track);
+      $display("FAIL reset state: dout %0d done %b track %b start %b", dout, done, track, start);
     end
 
     // Code centres and transitions
@@ -89,6 +120,20 @@ module sar_tb;
 
     // Three equal codes in a row keep DONE pulsing
     repeat (3) convert(9.766e-6, 20e-6);
+
+    // Reset in the middle of a conversion, then wake and convert again
+    input_p = 20e-6 + 5e-6;
+    input_n = 20e-6 - 5e-6;
+    @(negedge track);
+    #530 rst_n = 1'b0;
+    #1;
+    if (dout !== 8'd0 || done !== 1'b0 || track !== 1'b0 || start !== 1'b1) begin
+      failures++;
+      $display("FAIL reset in mid-conversion: dout %0d done %b track %b start %b", dout, done, track, start);
+    end
+    #500 rst_n = 1'b1;
+    convert(-3.3e-6, 20e-6);
+    convert(12.5e-6 + 0.5 * LSB, 17e-6);
 
     $display("%0d checks, %0d failures", checks, failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
