@@ -8,7 +8,7 @@ CONFIGS   = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 SAR_PORTS = clk rst_n cmp track en_p1 en_p2 en_p3 en_p4 en_p5 en_p6 en_p7 \
             en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 \
-            dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done
+            dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 done start
 
 .PHONY: all logic model cells layout extract picture flow unit signoff test crossed plots clean
 

@@ -27,6 +27,11 @@ set switch_outputs [get_ports {en_p[*] en_n[*] track}]
 set_output_delay -max [expr {$period - 10}] -clock clk $switch_outputs
 set_output_delay -min 0 -clock clk $switch_outputs
 
+# START switches the bias start-up drive off in the wake TRACK, which gives it the switches' budget
+set start_output [get_ports start]
+set_output_delay -max [expr {$period - 10}] -clock clk $start_output
+set_output_delay -min 0 -clock clk $start_output
+
 # DOUT and DONE are read on CLK, which comes up to 30 ns ahead of the next CLK_SAR edge,
 # and a further 20 ns is left for the wiring and setup of the reading logic
 set code_outputs [get_ports {dout[*] done}]
