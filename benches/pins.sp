@@ -33,8 +33,9 @@ CINN INN 0 1p
 VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
 RCLK CLK_SOURCE CLK 100
 
-* reset
-VRST RST_N 0 PWL(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
+* reset, high for the first nanosecond so the cosimulated logic sees it asserted, because Icarus
+* takes no edge from a level that is low from time 0
+VRST RST_N 0 PWL(0 {vdd} 1n {vdd} 2n 0 {reset_release} 0 {reset_release + 1n} {vdd})
 
 * analog top level
 Xdut INP INN IREF CLK TRACK EN_P1 EN_P2 EN_P3 EN_P4 EN_P5 EN_P6 EN_P7
