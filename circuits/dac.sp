@@ -4,9 +4,10 @@
 
 * dump supply
 XMDS DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Holds the dump one source-gate voltage below VDD, within 0.05 V of the level where the comparator holds
-* ACCP and ACCN at every corner, so a cascode drain barely moves when its leg is steered. At L=1 the dump
-* sat 0.07 to 0.17 V lower, and the dac's DNL at slow read 0.08 LSB in place of 0.02.
+* Holds the dump one source-gate voltage below VDD, 0.075 to 0.10 V above the level where the comparator
+* holds ACCP and ACCN with 20 uA in the dump (TRACK and RESET), so a cascode drain barely moves when its
+* leg is steered and the legs move by under 0.5 nA. At L=1 the dump sat 0.07 to 0.17 V lower, and the
+* dac's DNL at slow read 0.08 LSB in place of 0.02.
 
 * P side
 XMSP AP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
