@@ -5,13 +5,15 @@
 .include ../circuits/dac.sp
 
 * supply ramped from 0, reset released 0.45 us after it reaches its final value, and START timed as the
-* logic times it: it falls at the seventh CLK_SAR edge after reset release and the first leg decision
+* logic times it: it falls at CLK_SAR edge start_edge after reset release and the first leg decision
 * ends at the thirteenth, with the edges 20 ns after the CLK edges
 .param ramp=10u
+.param start_edge=7
 .csparam release={ramp + 0.45u}
 .csparam high={vdd / 2}
 .csparam first_edge={(floor((ramp + 0.45u) / 200n) + 1) * 200n + 20n}
-.param start_off={(floor((ramp + 0.45u) / 200n) + 1) * 200n + 20n + 1.2u}
+.param start_off={(floor((ramp + 0.45u) / 200n) + 1) * 200n + 20n + (start_edge - 1) * 200n}
+.csparam start_off={(floor((ramp + 0.45u) / 200n) + 1) * 200n + 20n + (start_edge - 1) * 200n}
 .csparam decision={(floor((ramp + 0.45u) / 200n) + 1) * 200n + 20n + 2.4u - 10n}
 VDD VDD 0 PWL(0 0 {ramp} {vdd})
 VSTART START 0 PWL(0 {vdd} {start_off} {vdd} {start_off + 1n} 0)
@@ -44,7 +46,6 @@ let stop = decision + 0.1e-6
 tran 5n $&stop
 
 * leg 1 against the reference at START falling and at the first leg decision
-let start_off = first_edge + 1.2e-6
 meas tran leg_off find i(BACCP) at=$&start_off
 meas tran ref_off find i(VRACCP) at=$&start_off
 let error = (ref_off - leg_off) * 1e9

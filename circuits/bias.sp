@@ -73,10 +73,14 @@ XMSTN STARTB START VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 * minimum inverter
 XMSTP STARTB START VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * twice the nfet width for balanced edges
-XMBP BP PG VDD VDD sky130_fd_pr__pfet_01v8 W=5.8 L=1 ad=1.68 as=1.68 pd=12.18 ps=12.18 mult=16 m=16
-* sixteen copies of XMP1 with a sixth of its gate area, so the mirror gate barely sees them switch; W/L set for the same current at L=1
-XMBS BG STARTB BP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* at the drain and wide, so the copies keep their ratio 0.16 V from VDD at 85 C
+XMBP BG BPG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=16 m=16
+* sixteen copies of XMP1
+XMBGN BPG START PG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBGP BPG STARTB PG VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The copies' gates join PG through a transmission gate and go to VDD while START is low, because
+* their 4 pF switched on PG would kick every pfet copy when START falls.
+XMBU BPG START VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* turns the copies off
 XMBG1 BG BG BG1 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=16 m=16
 XMBG2 BG1 BG BG2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=16 m=16
 XMBG3 BG2 BG BG3 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46 mult=16 m=16
@@ -91,24 +95,24 @@ XMBD BG STARTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * start-up pull-down of the terminal reference
 * VCS overshoots while the supply ramps and comes back only through the small excess of its stack
-* over its pfet feed, so while START is high an amplifier sinks VCS down to VCSR, which carries the
-* same stack on a fifth of the capacitance and settles first.
-XMKT KT VBN KTS VSS sky130_fd_pr__nfet_01v8 W=4.35 L=20 ad=1.26 as=1.26 pd=9.28 ps=9.28
-* tail, 5 uA like XMN1
+* over its feed, so while START is high an amplifier sinks VCS down to VCSR, which carries the same
+* stack on a fifth of the capacitance and settles first.
+XMKT KT VCN KTS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=4 ad=0.16 as=0.16 pd=2.2 ps=2.2
+* tail, a quarter of XMCN for 5 uA; on VCN rather than VBN, because its switch kicked VBN by 8 mV and
+* the dac's reference sinks with it
 XMKE KTS START VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail switch
-XMK1 KD VCS KT VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK2 KO VCSR KT VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair
-XMK3 KD KD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK4 KO KD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror load, so KO rises while VCS is above VCSR
-XMKS VCS KO VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink, up to about 100 uA
-XMKD KO STARTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK1 KD VCS KT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK2 KO VCSR KT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, lvt so that it stays saturated with its inputs near 1.2 to 1.6 V, L=2 for gain
+XMK3 KO KO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK4 KD KO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load, lvt for headroom on a 1.7 V supply, so KD falls while VCS is above VCSR
+XMKS VSS KD VCS VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A pfet sink: at balance KD sits near VCS, so the sink stays off, and it turns on hard once VCS is
+* about 10 mV above VCSR.
+XMKU KD START VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the sink off while START is low
-XMKU KD STARTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* and the mirror off with it
 
 * leg terminal reference
 * The same stack as the VGL one with its top device shortened, so its top node TAP sits where a leg
@@ -166,7 +170,7 @@ Cw_RM6 RM6 VSS 2f
 Cw_RM7 RM7 VSS 2f
 Cw_RMT RMT VSS 2f
 Cw_PG PG VSS 10f
-Cw_BP BP VSS 5f
+Cw_BPG BPG VSS 5f
 Cw_BG BG VSS 10f
 Cw_KT KT VSS 2f
 Cw_KD KD VSS 2f

@@ -1,0 +1,55 @@
+Bias start-up drive
+===================
+
+After power-up VGL carries about 35 pF of gates fed by its 5 uA stack, and settles with a time constant of
+about 3 us (70 kOhm into 44 pF, read from an AC run at tt). VCS and VCSR must each be within about 1.5 mV
+of their final levels at the first leg decision, because leg 1 moves by 10 nA per mV of VCS and 15 nA per mV
+of VCSR (DC runs at tt with the lines forced). A common move of VGL costs only 0.1 nA per mV, because the
+dac ladders, the replica ladder and both tap stacks share it. The first leg decision ends 2.4 us after the
+first CLK_SAR edge after reset release.
+
+The start-up drive is enabled by START from the logic: high in reset and for the first four cycles of the
+wake count. The attempts below were read with a ramp deck of the bias and the drawn dac, START timed as the
+logic times it and leg 1 compared with a copy settled at DC; the last row is benches/bias_startup.sp. Errors
+are leg 1 at the first leg decision, for the 10 us and the 1 us supply ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow
+     - fast
+     - fs_hot
+     - What was left
+   * - Sixteen copies of the VGL stack and its 5 uA feed, switched at the source of the feed copies
+     - +143, +197 nA
+     -
+     -
+     - +145, +224 nA
+     - The source switch's 11 mV drop cost the feed copies 16 % of their current, so VGL sat 85 mV low while
+       START was high. The feed copies' 4 pF of gate on the pfet mirror gate PG kicked every copy when START fell.
+   * - Feed switch moved to the drain, and the stack copies cut off behind a transmission gate
+     - +20, +51 nA
+     - +9.5, +33 nA
+     - +30.5, +52 nA
+     - +38.5, +154 nA
+     - VGL still dipped by 50 mV and VCN by 55 mV when START fell, from the feed copies' gate on PG.
+   * - Feed copies at L=1 with a sixth of the gate area, W set for the same current
+     - +2.3, +24 nA
+     - -6.3, +8.1 nA
+     - +8.5, +27 nA
+     - +33, +138 nA
+     - After the 1 us ramp VCS overshoots to VDD and comes back only through its stack's small excess over its
+       feed, about 4 uA into 16 pF.
+   * - An amplifier pulls VCS down to VCSR while START is high
+     - +2.1, +14.6 nA
+     - -6.5, +8.1 nA
+     - +7.8, +5.9 nA
+     - +25, +89 nA
+     - At fs_hot XMP1 works 0.16 V from VDD at the edge of saturation, so VGL is 24 mV low at the first leg
+       decision after the 1 us ramp and VCS and VCSR are 38 and 25 mV high.
+
+The fs_hot misses stand in signoff/pending with the figures of the CI run. What is left there is VGL's own
+recovery at the low supply and high temperature. A feed with more headroom, or a drive that holds the three
+lines on one replica until the first leg decision, addresses it.
