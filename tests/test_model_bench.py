@@ -1,9 +1,11 @@
 """Tests of the model bench's readers and deck writer."""
 
 import os
+import re
 import subprocess
 import tempfile
 import unittest
+from unittest import mock
 
 import helpers  # noqa: F401
 import model_bench  # noqa: E402
@@ -94,6 +96,76 @@ class Deck(unittest.TestCase):
             netlist = write(folder, "cells.spice", "")
             with self.assertRaises(MeasureError):
                 model_bench.deck_text("no_such_bench.sp", "/run/header.spice", netlist)
+
+
+class CapitalPath(unittest.TestCase):
+    """ngspice lowercases a deck's text, quoted strings included, but reads an .include path as written."""
+
+    def write_agreement_deck(self, scratch):
+        """Write the agreement deck as the bench does, from a checkout and a run folder whose paths have capitals."""
+        root = os.path.join(scratch, "Work", "Inscad")
+        os.makedirs(os.path.join(root, "build", "sar"))
+        for part in ("benches", "circuits"):
+            os.symlink(os.path.join(ROOT, part), os.path.join(root, part))
+        write(os.path.join(root, "build", "sar"), "inscad_sar.vvp", "#! vvp stand-in\n")
+        run = os.path.join(root, "build", "signoff", "Agree", "tt")
+        os.makedirs(run)
+        header = write(run, "Header.spice", "* models\n")
+        netlist = write(run, "Cells.spice", "".join(
+            f".subckt {name} a b\n.ends {name}\n" for name in ("bias", "clkgen", "th", "dac", "comparator")))
+        folder = os.path.join(run, "Transistors")
+        ran = subprocess.CompletedProcess(["ngspice"], 0, "", "")
+        with mock.patch.object(model_bench, "ROOT", root), mock.patch.object(model_bench.subprocess, "run",
+                                                                             return_value=ran) as ngspice:
+            model_bench.simulate("agreement.sp", folder, header, netlist)
+        self.assertEqual(ngspice.call_args.kwargs["cwd"], folder)
+        with open(os.path.join(folder, "run.sp")) as handle:
+            return root, folder, handle.read()
+
+    def test_agreement_deck_names_no_path_that_lowercasing_changes(self):
+        print("deck: from a checkout with capitals, every file that the agreement deck opens survives lowercasing")
+        with tempfile.TemporaryDirectory() as scratch:
+            root, folder, text = self.write_agreement_deck(scratch)
+            includes, named = [], []
+            for line in text.splitlines():
+                if line.startswith("*"):
+                    continue
+                include = re.match(r"\.include\s+\"?([^\"]+)\"?\s*$", line, re.IGNORECASE)
+                if include:
+                    includes.append(include.group(1))
+                    continue
+                # every quoted string, and every bare absolute path, is text that ngspice lowercases
+                named += re.findall(r'"([^"]*)"', line) + re.findall(r"(?<![\w.)}])/[^\s\"\],()]+", line)
+                self.assertNotIn(root.lower(), line.lower(), line)
+            files = [name for name in named if re.fullmatch(r"\S*(/|\.[A-Za-z]\w*$)\S*", name)]
+            self.assertIn("inscad_sar.vvp", files)
+            for name in files:
+                self.assertEqual(name, name.lower(), f"ngspice would look for {name.lower()}")
+                self.assertTrue(os.path.isfile(os.path.join(folder, name)), f"{name} is not in the run folder")
+            with open(os.path.join(folder, "inscad_sar.vvp")) as handle:
+                self.assertEqual(handle.read(), "#! vvp stand-in\n")
+            # .include paths keep their capitals in ngspice, so they must name files as written
+            self.assertGreater(len(includes), 2)
+            for path in includes:
+                self.assertTrue(os.path.isfile(path), f"{path} is not a file")
+
+    def test_missing_named_file_fails(self):
+        print("deck: a file that the deck names by absolute path but that does not exist fails the bench")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                model_bench.local_copies('.model m d_cosim sim_args=["/no/Such/file.vvp"]\n', folder)
+
+    def test_two_files_one_copy_name_fail(self):
+        print("deck: two files that lowercase to one copy name fail, rather than one replacing the other")
+        with tempfile.TemporaryDirectory() as folder:
+            one = write(folder, "Logic.vvp", "a")
+            os.makedirs(os.path.join(folder, "Other"))
+            two = write(os.path.join(folder, "Other"), "logic.vvp", "b")
+            run = os.path.join(folder, "run")
+            os.makedirs(run)
+            with self.assertRaises(MeasureError):
+                deck = f'.model a d_cosim sim_args=["{one}"]\n.model b d_cosim sim_args=["{two}"]\n'
+                model_bench.local_copies(deck, run)
 
 
 class Parameters(unittest.TestCase):

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -85,13 +86,44 @@ def deck_text(bench, header, netlist):
     return "\n".join(text) + "\n"
 
 
+# An absolute path outside an .include line, quoted or bare, up to a quote, bracket, comma or space
+NAMED_PATH = re.compile(r"""(?<=["\[\s=(,])/[^"'\[\]\s,()]+""")
+
+
+def local_copies(text, folder):
+    """The deck with each file that it names by absolute path copied into the run folder under a lowercase name.
+
+    ngspice lowercases the text of a deck, quoted strings included, so a path with capitals (the SAR logic's
+    compiled design in a checkout under /home/User) names a file that does not exist. It reads the path of an
+    .include as written, so those lines are kept. The copy is named relative to the run folder, where ngspice runs.
+    """
+    copies = {}
+
+    def copy(match):
+        path = match.group(0)
+        if not os.path.isfile(path):
+            raise MeasureError(f"the deck names {path}, which is not a file")
+        name = os.path.basename(path).lower()
+        if copies.setdefault(name, path) != path:
+            raise MeasureError(f"the deck names both {copies[name]} and {path}, which would share the copy {name}")
+        shutil.copyfile(path, os.path.join(folder, name))
+        return name
+
+    lines = []
+    for line in text.splitlines():
+        if not re.match(r"\s*(\*|\.include\s)", line, re.IGNORECASE):
+            line = NAMED_PATH.sub(copy, line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(bench, folder, header, netlist):
     """Run one bench deck in a folder of its own and return its log."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck_text(bench, header, netlist))
+        handle.write(local_copies(deck_text(bench, header, netlist), folder))
 
     print(f"model bench: simulating {bench} in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
