@@ -10,9 +10,10 @@
 .param icm=30u
 
 * tight tolerances, because each leg is read as the difference of two node currents and leg 7 is 156 nA
-* More DC iterations, because with these tolerances some mismatch samples at slow otherwise fall back to a
-* transient operating point.
-.option reltol=1e-6 abstol=1e-15 itl1=500
+* More DC iterations, because the bias loop takes many Newton steps from the initial guess: in the 124 runs
+* of the four corners with 30 samples each, the first op took 36 to 436 iterations, and fast sample 15 took
+* 527, which failed under 500 and needed gmin stepping. The limit leaves twice the largest count.
+.option reltol=1e-6 abstol=1e-15 itl1=1000
 
 * supply
 VDD VDD 0 {vdd}
@@ -35,6 +36,19 @@ XCMP HOLDP HOLDN PH_SAMPLE PH_COMPARE STROBE CMP VDD 0 comparator
 CCMP CMP 0 10f
 IHOLDP HOLDP 0 {icm}
 IHOLDN HOLDN 0 {icm}
+* In the learning state both followers of each node are disabled, so their drains FPP, FNP, FPN and FNN lie
+* between two off devices, held by femtoamps of leakage at the slow corner. Without a DC path the first
+* operating point failed gmin and source stepping in some of dac_dnl's mismatch samples (slow 18, 28 and 30)
+* and was found only by ngspice's transient fallback. Each drain gets a 10 GOhm tie to the rail that its own
+* enable switch would connect, a DC path that makes the operating point unique: at slow the tie holds the
+* drain near that rail, at the warmer corners the follower's leakage still holds it near the node. A tie
+* carries at most 0.19 nA through its follower into the learning node, which moved the level by 0.5 to 0.7
+* uV at tt, fast and fs_hot and by nanovolts at slow. The names are those of circuits/comparator.sp, and the
+* deck checks after the first op that each tie reaches a comparator node.
+RTIE_FPP xcmp.FPP 0 1e10
+RTIE_FNP xcmp.FNP VDD 1e10
+RTIE_FPN xcmp.FPN 0 1e10
+RTIE_FNN xcmp.FNN VDD 1e10
 
 * steering enables, every leg to the dump
 VEN_P1 EDRV_P1 0 0
@@ -80,6 +94,21 @@ set num_threads=1
 op
 let level = v(HOLDP)
 set level = $&level
+* A tie on a name that the comparator lacks makes a node of its own, which sits exactly on its rail; a
+* follower drain is lifted off the rail by its follower's leakage. Such a run is voided.
+if v(xcmp.FPP) < 1u
+  set level = tie_fpp_not_on_the_comparator
+end
+if v(xcmp.FPN) < 1u
+  set level = tie_fpn_not_on_the_comparator
+end
+if v(VDD) - v(xcmp.FNP) < 1u
+  set level = tie_fnp_not_on_the_comparator
+end
+if v(VDD) - v(xcmp.FNN) < 1u
+  set level = tie_fnn_not_on_the_comparator
+end
+let check = $level
 echo "acc_v = $level"
 alter VACCP dc = $level
 alter VACCN dc = $level
