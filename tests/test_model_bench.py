@@ -69,7 +69,7 @@ class Printed(unittest.TestCase):
 
 class Deck(unittest.TestCase):
     def test_cells_dropped_top_level_kept_and_pieces_inlined(self):
-        print("deck: cell includes dropped, top level kept, pins inlined with ROOT filled in")
+        print("deck: cell includes dropped, top level kept, pins and their own pieces inlined with ROOT filled in")
         with tempfile.TemporaryDirectory() as folder:
             netlist = write(folder, "cells.spice", "".join(
                 f".subckt {name} a b\n.ends {name}\n" for name in ("bias", "clkgen", "th", "dac", "comparator")))
@@ -82,6 +82,7 @@ class Deck(unittest.TestCase):
         self.assertNotIn("$ROOT", text)
         self.assertIn(os.path.join(ROOT, "build", "sar", "inscad_sar.vvp"), text)
         self.assertIn("Xdut INP INN IREF CLK", text)
+        self.assertIn("BREFSINK RD 0", text, "the reference pin source that pins.sp includes is inlined too")
 
     def test_missing_cell_keeps_its_include(self):
         print("deck: a cell missing from the netlist keeps its own include")

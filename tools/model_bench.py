@@ -63,26 +63,31 @@ def bench_lines(path):
     return read_text(path).replace("$ROOT", ROOT).splitlines()
 
 
-def deck_text(bench, header, netlist):
-    """A bench deck with the run's models and cells in place of its own copies of those cells."""
-    lines = bench_lines(os.path.join(ROOT, "benches", bench))
-
-    # Drop the includes of the cells and their parts, which the run's netlist holds; keep the top level
-    cells = subcircuits(netlist)
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
+def bench_body(lines, cells):
+    """Lines of a deck with its bench pieces inlined and the includes of the run's cells dropped."""
+    body = []
+    for line in lines:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if include:
             included = os.path.normpath(os.path.join(ROOT, "benches", include.group(1)))
             inside = subcircuits(included)
             if inside and (inside <= cells or inside <= CELL_PARTS):
                 continue
-            # Inline a bench's own pieces, because signoff's $ROOT must be filled in inside them too
+            # Inline a bench's own pieces, and theirs, because signoff's $ROOT must be filled in inside them too
             if os.path.dirname(included) == os.path.join(ROOT, "benches"):
-                text.extend(bench_lines(included))
+                body.extend(bench_body(bench_lines(included), cells))
                 continue
             line = f".include {included}"
-        text.append(line)
+        body.append(line)
+    return body
+
+
+def deck_text(bench, header, netlist):
+    """A bench deck with the run's models and cells in place of its own copies of those cells."""
+    lines = bench_lines(os.path.join(ROOT, "benches", bench))
+    cells = subcircuits(netlist)
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    text.extend(bench_body(lines[1:], cells))
     return "\n".join(text) + "\n"
 
 
