@@ -17,11 +17,11 @@ VDD VDD 0 {vdd}
 * Six inputs across full scale at common modes of 12.5 to 24 uA, each at least 0.3 LSB from a code
 * edge. Each new input is applied in the RESET cycle before the conversion that samples it.
 VSTIMP stim_p 0 PWL(0 10.45
-+ 2.67u 10.45 2.68u 10.525 4.67u 10.525 4.68u 21.85 6.67u 21.85 6.68u 14.025
-+ 8.67u 14.025 8.68u 28.775 10.67u 28.775 10.68u 29.5)
++ 4.27u 10.45 4.28u 10.525 6.27u 10.525 6.28u 21.85 8.27u 21.85 8.28u 14.025
++ 10.27u 14.025 10.28u 28.775 12.27u 28.775 12.28u 29.5)
 VSTIMN stim_n 0 PWL(0 29.15
-+ 2.67u 29.15 2.68u 22.475 4.67u 22.475 4.68u 26.15 6.67u 26.15 6.68u 10.975
-+ 8.67u 10.975 8.68u 18.225 10.67u 18.225 10.68u 11.3)
++ 4.27u 29.15 4.28u 22.475 6.27u 22.475 6.28u 26.15 8.27u 26.15 8.28u 10.975
++ 10.27u 10.975 10.28u 18.225 12.27u 18.225 12.28u 11.3)
 
 .save v(TRACK) v(DONE) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 + v(stim_p) v(stim_n)
@@ -37,7 +37,7 @@ echo "14.025e-6 10.975e-6" >> inputs.txt
 echo "28.775e-6 18.225e-6" >> inputs.txt
 echo "29.5e-6 11.3e-6" >> inputs.txt
 
-tran 2n 13.1u
+tran 2n 14.7u
 rusage trantime tranpoints
 
 * write the codes

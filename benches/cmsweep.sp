@@ -17,16 +17,16 @@ VDD VDD 0 {vdd}
 * Zero difference at common modes of 10, 15, 20, 25 and 30 uA. Each new input is applied in the
 * RESET cycle before the conversion that samples it.
 VSTIMP stim_p 0 PWL(0 10
-+ 2.67u 10 2.68u 15 4.67u 15 4.68u 20 6.67u 20 6.68u 25 8.67u 25 8.68u 30)
++ 4.27u 10 4.28u 15 6.27u 15 6.28u 20 8.27u 20 8.28u 25 10.27u 25 10.28u 30)
 VSTIMN stim_n 0 PWL(0 10
-+ 2.67u 10 2.68u 15 4.67u 15 4.68u 20 6.67u 20 6.68u 25 8.67u 25 8.68u 30)
++ 4.27u 10 4.28u 15 6.27u 15 6.28u 20 8.27u 20 8.28u 25 10.27u 25 10.28u 30)
 
 .save v(TRACK) v(DONE) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 + v(stim_p) v(stim_n)
 
 .control
 set num_threads=1
-tran 2n 11.1u
+tran 2n 12.7u
 linearize
 set wr_singlescale
 set wr_vecnames

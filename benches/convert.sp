@@ -17,26 +17,26 @@ VDD VDD 0 {vdd}
 * Codes 3, 65, 128, 190 and 252 at their centres, common mode 20 uA. Each new input is applied in
 * the RESET cycle before the conversion that samples it.
 VSTIMP stim_p 0 PWL(0 10.2734
-+ 2.67u 10.2734 2.68u 15.1172 4.67u 15.1172 4.68u 20.0391
-+ 6.67u 20.0391 6.68u 24.8828 8.67u 24.8828 8.68u 29.7266)
++ 4.27u 10.2734 4.28u 15.1172 6.27u 15.1172 6.28u 20.0391
++ 8.27u 20.0391 8.28u 24.8828 10.27u 24.8828 10.28u 29.7266)
 VSTIMN stim_n 0 PWL(0 29.7266
-+ 2.67u 29.7266 2.68u 24.8828 4.67u 24.8828 4.68u 19.9609
-+ 6.67u 19.9609 6.68u 15.1172 8.67u 15.1172 8.68u 10.2734)
++ 4.27u 29.7266 4.28u 24.8828 6.27u 24.8828 6.28u 19.9609
++ 8.27u 19.9609 8.28u 15.1172 10.27u 15.1172 10.28u 10.2734)
 
 .save v(TRACK) v(DONE) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 + v(stim_p) v(stim_n) v(xdut.accp) v(xdut.accn)
 
 .control
 set num_threads=1
-tran 2n 11.1u
+tran 2n 12.7u
 rusage trantime tranpoints
 
-* read the accumulator level at the end of every sample phase from 2.8 to 10.8 us, which the dac_dnl
+* read the accumulator level at the end of every sample phase from 4.4 to 12.4 us, which the dac_dnl
 * deck takes from a learning comparator
 let level_low = 10
 let level_high = 0
-let cycle = 14
-while cycle < 55
+let cycle = 22
+while cycle < 63
   let sampled = cycle * 200e-9 + 95e-9
   meas tran level_p find v(xdut.accp) at=$&sampled
   meas tran level_n find v(xdut.accn) at=$&sampled
