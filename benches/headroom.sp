@@ -43,13 +43,13 @@ VSTIMN stim_n 0 30
 
 .control
 set num_threads=1
-tran 2n 2.9u
+tran 2n 4.5u
 
 * find the lowest node voltage of the conversion, and the time at which it falls
-meas tran low_p min v(xdut.accp) from=820n to=2820n
-meas tran at_p min_at v(xdut.accp) from=820n to=2820n
-meas tran low_n min v(xdut.accn) from=820n to=2820n
-meas tran at_n min_at v(xdut.accn) from=820n to=2820n
+meas tran low_p min v(xdut.accp) from=2420n to=4420n
+meas tran at_p min_at v(xdut.accp) from=2420n to=4420n
+meas tran low_n min v(xdut.accn) from=2420n to=4420n
+meas tran at_n min_at v(xdut.accn) from=2420n to=4420n
 let t_low = at_p
 let v_low = low_p
 if low_n < low_p
