@@ -13,6 +13,9 @@
 VDD VDD 0 {vdd}
 .param reset_release=450n
 
+* Hold the bias start-up drive off, because the run begins at the bias's operating point
+VSTART START 0 0
+
 .param icm=10u
 * Node current icm: the held input alone at 10 uA, or 30 uA held plus leg 1 at 40 uA
 .param held={min(icm, 30u) * 1e6}
