@@ -6,10 +6,12 @@
 .include pins_iref.sp
 
 * input pins from 100 MOhm, 1 pF sources
-GINP 0 INP stim_p 0 1u
+* Each source gives way over its last 0.2 V below VDD, as the pfet output of the chip's sense stage
+* would, so no pin is driven above VDD while the supply ramps. It is exact with 0.2 V of headroom.
+BINP 0 INP I = v(stim_p) * 1u * min(1, max(0, (v(VDD) - v(INP)) / 0.2))
 RINP INP 0 100Meg
 CINP INP 0 1p
-GINN 0 INN stim_n 0 1u
+BINN 0 INN I = v(stim_n) * 1u * min(1, max(0, (v(VDD) - v(INN)) / 0.2))
 RINN INN 0 100Meg
 CINN INN 0 1p
 
