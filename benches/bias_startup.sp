@@ -20,6 +20,7 @@ VSTART START 0 PWL(0 {vdd} {start_off} {vdd} {start_off + 1n} 0)
 
 * reference pin
 .include pins_iref.sp
+XIREF IREF VDD iref_source
 
 * converter's bias and dac, with leg 1 of the P ladder steered to a node held where the comparator
 * holds it, and every other leg dumped
@@ -31,7 +32,7 @@ XDAC VBN VGL VCS ACCP ACCN VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 dac
 
 * reference bias and dac, settled at DC
 VREFDD REFDD 0 {vdd}
-IREFREF 0 REFIREF 20u
+XREFSRC REFIREF REFDD iref_source
 XREFBIAS REFIREF RVBN RVGL RVCS RVCN 0 REFDD 0 bias
 CREFVCN RVCN 0 1p
 VRACCP RACCP 0 1.1

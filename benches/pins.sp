@@ -4,6 +4,7 @@
 
 * reference pin
 .include pins_iref.sp
+XIREF IREF VDD iref_source
 
 * input pins from 100 MOhm, 1 pF sources
 * Each source gives way over its last 0.2 V below VDD, as the pfet output of the chip's sense stage

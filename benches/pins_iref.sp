@@ -1,4 +1,5 @@
 * Reference pin source
+.subckt iref_source IREF VDD
 * reference pin: the chip's reference, a cascoded lvt pfet copy of an ideal 20 uA from VDD, with 100 MOhm
 * and 1 pF at the pin
 * The ideal sink gives up below 0.1 V as a transistor sink would, and the cascode gates hold both
@@ -17,3 +18,4 @@ CRCG2 RCG2 0 1p
 VIREF RO IREF 0
 RIREF IREF 0 100Meg
 CIREF IREF 0 1p
+.ends iref_source

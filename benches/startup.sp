@@ -23,8 +23,9 @@ VSTIMP stim_p 0 25.1172
 VSTIMN stim_n 0 14.8828
 
 * Leg 1 probe: a second drawn dac on the converter's own bias lines, through ideal copies that load
-* nothing, with leg 1 of its P ladder steered to a held node. A reference dac on a bias of its own,
-* settled at DC, gives leg 1's final current, so their difference is leg 1's error at any time.
+* nothing, with leg 1 of its P ladder steered to a held node. A reference dac on a bias and reference
+* source of its own, settled at DC, gives leg 1's final current, so their difference is leg 1's error at
+* any time.
 EPVBN PVBN 0 xdut.vbn 0 1
 EPVGL PVGL 0 xdut.vgl 0 1
 EPVCS PVCS 0 xdut.vcs 0 1
@@ -32,7 +33,7 @@ VPACCP PACCP 0 1.1
 VPACCN PACCN 0 1.1
 XPROBE PVBN PVGL PVCS PACCP PACCN VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 dac
 VREFDD REFDD 0 {vdd}
-IREFREF 0 REFIREF 20u
+XREFSRC REFIREF REFDD iref_source
 XREFBIAS REFIREF RVBN RVGL RVCS RVCN 0 REFDD 0 bias
 CREFVCN RVCN 0 1p
 VRACCP RACCP 0 1.1

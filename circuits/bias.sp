@@ -57,8 +57,9 @@ XMP3 VCN PG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58
 * ladder gate reference
 XMG1 VGL VGL G1 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 XMG2 G1 VGL G2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-* in series a quarter of one ladder unit's W/L at a quarter of the ladder current, so the two replicate
-* the ladder above node A
+* in series a sixth of one ladder unit's W/L at a quarter of the ladder current. Every device of this
+* stack is 0.68 of the width that replicated the ladder above node A at 7.4 uA, so at its 5 uA budget it
+* keeps the same current density and level (see the failure note "Bias budget and the VGL loop").
 XMG3 G2 VGL G3 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46
 XMG4 G3 VGL G4 VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46
 XMG5 G4 VGL VSS VSS sky130_fd_pr__nfet_01v8 W=5.44 L=8 ad=1.578 as=1.578 pd=11.46 ps=11.46
@@ -122,8 +123,9 @@ XMKU KD START VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XMCR VCS VCS TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 * 128 units at 20 uA, the terminal cascodes' current density
 XMQ1 TAP VGL Q1 VSS sky130_fd_pr__nfet_01v8 W=2.72 L=8 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 mult=4 m=4
-* XMQ1 is a ladder unit, which acts as a W=2 device 4 um long, so TAP sits three quarters of the way
-* up the stack; its width was chosen with dac_dnl and its mismatch set at tt, slow, fast and fs_hot.
+* XMQ1, 0.68 of a ladder unit's width like the rest of the stack, acts as a W=1.36 device 4 um long, so
+* TAP sits three quarters of the way up the stack; its width was chosen with dac_dnl and its mismatch set
+* at tt, slow, fast and fs_hot.
 * Every device of this stack is four copies of the VGL stack's own at four times its current, so the two
 * stacks keep one geometry.
 XMQ2 Q1 VGL Q2 VSS sky130_fd_pr__nfet_01v8 W=1.36 L=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 mult=4 m=4

@@ -10,7 +10,8 @@ first CLK_SAR edge after reset release.
 
 The start-up drive is enabled by START from the logic: high in reset and for the first four cycles of the
 wake count. The attempts below were read with a ramp deck of the bias and the drawn dac, START timed as the
-logic times it and leg 1 compared with a copy settled at DC; the last row is benches/bias_startup.sp. Errors
+logic times it and leg 1 compared with a copy settled at DC, first as hand runs and from the fifth row on as
+benches/bias_startup.sp. Errors
 are leg 1 at the first leg decision, for the 10 us and the 1 us supply ramps.
 
 .. list-table::
@@ -47,9 +48,24 @@ are leg 1 at the first leg decision, for the 10 us and the 1 us supply ramps.
      - -6.5, +8.1 nA
      - +7.8, +5.9 nA
      - +25, +89 nA
-     - At fs_hot XMP1 works 0.16 V from VDD at the edge of saturation, so VGL is 24 mV low at the first leg
-       decision after the 1 us ramp and VCS and VCSR are 38 and 25 mV high.
+     - At fs_hot the amplifier's nfet pair and pfet mirror ran out of headroom with VCS near 1.4 V on a 1.7 V
+       supply, so VCS still came down with a time constant of about 0.55 us and was 16 mV high at the first
+       leg decision. The feed copies at L=1 also held VGL 10 mV low at fs_hot while START was high.
+   * - Exact feed copies (W=16 L=2) whose gates join PG through a transmission gate only while START is high,
+       and an lvt amplifier with a pfet sink that stays off at balance
+     - +11.1, +5.5 nA
+     - +5.0, +9.2 nA
+     - +18.3, +8.9 nA
+     - +21.3, +38.6 nA
+     - The amplifier's tail hung on VBN, and its switch kicked VBN by 8 mV when START fell, which every
+       reference sink of the dac copies.
+   * - The amplifier's tail taken from VCN
+     - -5.3, -10.2 nA
+     - -5.3, -1.2 nA
+     - -4.2, -11.9 nA
+     - -3.8, +10.6 nA
+     - Met at every corner for both ramps (signoff sim bias_startup at commit 5137796).
 
-The fs_hot misses stand in signoff/pending with the figures of the CI run. What is left there is VGL's own
-recovery at the low supply and high temperature. A feed with more headroom, or a drive that holds the three
-lines on one replica until the first leg decision, addresses it.
+With START high the lines now sit at their settled levels to within 0.4 mV (VGL) and 0.7 mV (VCS against
+VCSR) at every corner, so little is left to settle when START falls. The full converter's startup bench reads
+the same leg through a probe dac on the converter's own lines; its figures are in the CI run.
