@@ -67,9 +67,9 @@ picture: build/layout/dac.gds tools/layout_png.py
 flow:
 	bash flow/run.sh
 
-build/logic/sar_tb.vvp: rtl/inscad_sar.sv tests/logic/sar_tb.sv
+build/logic/sar_tb.vvp: rtl/inscad_sar.sv tests/logic/sar_tb.sv tests/logic/wake_sequence.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I tests/logic -o $@ rtl/inscad_sar.sv tests/logic/sar_tb.sv
 
 unit: build/logic/sar_tb.vvp
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -5,7 +5,7 @@ folder=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$folder"
 
 echo "logic bench: compiling rtl/inscad_sar.sv and model/inscad_model.sv"
-iverilog -g2012 -o "$folder/logic_bench.vvp" rtl/inscad_sar.sv model/inscad_model.sv tests/logic/logic_bench.sv
+iverilog -g2012 -I tests/logic -o "$folder/logic_bench.vvp" rtl/inscad_sar.sv model/inscad_model.sv tests/logic/logic_bench.sv
 
 echo "logic bench: running with tests/cases/model_ideal.txt"
 vvp -n "$folder/logic_bench.vvp" +params=tests/cases/model_ideal.txt | tee "$folder/logic_bench.log"

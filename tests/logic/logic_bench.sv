@@ -3,6 +3,8 @@
 
 module logic_bench;
 
+  `include "wake_sequence.svh"
+
   localparam real IREF        = 20.0e-6;
   localparam real LSB         = 2.0 * IREF / 256.0;
   localparam real COMMON      = 20.0e-6;
@@ -111,7 +113,7 @@ module logic_bench;
   int edges = 0;
   int wakes = 0;
   always @(posedge model.clk_sar) begin
-    int  first_sign, step;
+    int  first_sign;
     bit  want_track, want_done, want_start;
     #1;
     if (rst_n !== 1'b1) begin
@@ -122,15 +124,7 @@ module logic_bench;
     end else begin
       edges++;
       first_sign = 3 + model.sar.WAKE_CYCLES;
-      if (edges < first_sign) begin
-        want_track = (edges >= 3);
-        want_done = 1'b0;
-      end else begin
-        step = (edges - first_sign) % 10;
-        want_track = (step == 9);
-        want_done = (step == 8);
-      end
-      want_start = (edges < 3 + model.sar.START_CYCLES);
+      {want_track, want_done, want_start} = wake_sequence(edges, model.sar.WAKE_CYCLES, model.sar.START_CYCLES);
       if (edges == first_sign && model.track === 1'b0) wakes++;
       if (model.track !== want_track || done !== want_done || model.start !== want_start)
         fail($sformatf("edge %0d after reset release at %0t: track %b done %b start %b, expected %b %b %b", edges,

@@ -3,6 +3,8 @@
 
 module sar_tb;
 
+  `include "wake_sequence.svh"
+
   localparam real IREF = 20.0e-6;
   localparam real LSB  = 2.0 * IREF / 256.0;
 
@@ -75,23 +77,13 @@ module sar_tb;
   // two synchronizer edges, one RESET cycle, the wake TRACK, then SIGN, ADD1 to ADD7, RESET and TRACK
   int edges = 0;
   always @(posedge clk) begin
-    int first_sign, step;
     logic want_track, want_done, want_start;
     #1;
     if (rst_n !== 1'b1) begin
       edges = 0;
     end else begin
       edges++;
-      first_sign = 3 + dut.WAKE_CYCLES;
-      if (edges < first_sign) begin
-        want_track = (edges >= 3);
-        want_done = 1'b0;
-      end else begin
-        step = (edges - first_sign) % 10;
-        want_track = (step == 9);
-        want_done = (step == 8);
-      end
-      want_start = (edges < 3 + dut.START_CYCLES);
+      {want_track, want_done, want_start} = wake_sequence(edges, dut.WAKE_CYCLES, dut.START_CYCLES);
       checks++;
       if (track !== want_track || done !== want_done || start !== want_start) begin
         failures++;
