@@ -53,15 +53,23 @@ meas tran done_at when v(DONE)=$&high rise=1
 let first_done = (done_at - release) * 1e6
 echo "first_done_us = $&first_done"
 
-* leg 1 error at the end of the first ADD1, two cycles after the first TRACK falls
+* Leg 1 error in the first ADD1, averaged over its compare phase, from CLK falling to the strobe, where
+* the nodes integrate the difference. With CLK_SAR 10 to 30 ns after CLK, 290 to 370 ns after TRACK falls
+* lies inside that phase. The clock generator and the track-and-holds kick VBN and VCN at the same
+* points of every cycle, so the value at one instant carries a ripple that a settled conversion has too.
 meas tran track_fall when v(TRACK)=$&high fall=1
-let decision = track_fall + 390e-9
-meas tran leg_now find i(VPACCP) at=$&decision
-meas tran leg_final find i(VRACCP) at=$&decision
+let phase_start = track_fall + 290e-9
+let phase_end = track_fall + 370e-9
+meas tran leg_now avg i(VPACCP) from=$&phase_start to=$&phase_end
+meas tran leg_final avg i(VRACCP) from=$&phase_start to=$&phase_end
 let leg_final_ua = -leg_final * 1e6
 echo "leg1_final_ua = $&leg_final_ua"
 let leg_error = (leg_final - leg_now) * 1e9
 echo "leg1_error_na = $&leg_error"
+meas tran leg_strobe find i(VPACCP) at=$&phase_end
+meas tran final_strobe find i(VRACCP) at=$&phase_end
+let leg_error = (final_strobe - leg_strobe) * 1e9
+echo "leg1_error_at_strobe_na = $&leg_error"
 
 * highest pin voltages above VDD
 let above = v(IREF) - v(VDD)

@@ -107,7 +107,9 @@ With I_d = I(INP) - I(INN) and one LSB = 2 IREF / 256 = 156.25 nA at IREF = 20 u
     DOUT = 127 + ceil(I_d / LSB), clamped to 0 ... 255
 
 A conversion takes 10 cycles of the 5 MHz clock (TRACK, SIGN, ADD1 to ADD7, RESET). DONE is high for one cycle after
-every conversion. The code is ratiometric to IREF.
+every conversion. The code is ratiometric to IREF. After reset release the logic passes through RESET and holds its
+first TRACK for a wake count of 8 cycles, while the bias's start-up drive settles the bias lines, so the first DONE
+comes 18 clock edges after the first edge after release and carries a settled code.
 
 ## Ports
 
@@ -115,9 +117,9 @@ every conversion. The code is ratiometric to IREF.
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | INP, INN | current in | 10 to 30 uA into the pin, pin voltage 0.5 to 0.75 V |
-| IREF | current in | 20 uA into the pin |
+| IREF | current in | 20 uA into the pin, from a pfet-output source on VDD such as a cascoded copy of the chip's reference |
 | CLK | in | 5 MHz, 50 % duty |
-| RST_N | in | asynchronous assert, synchronous release |
+| RST_N | in | asynchronous assert, synchronous release; both track-and-holds hold while it is low |
 | DOUT[7:0] | out | code of the last conversion |
 | DONE | out | high for one cycle after every conversion |
 
@@ -127,7 +129,7 @@ Each analog block is one hand-written SPICE subcircuit in circuits/, with the re
 
 | Block | File | Contents |
 |---|---|---|
-| bias | circuits/bias.sp | NMOS mirror fed by IREF, ladder gate reference and replica ladder, the leg terminal reference from a stack of ladder-like units, and the track-and-hold cascode bias |
+| bias | circuits/bias.sp | NMOS mirror fed by IREF, ladder gate reference and replica ladder, the leg terminal reference from a stack of ladder-like units, the track-and-hold cascode bias, and a start-up drive on START (sixteen more copies of the VGL stack and an amplifier that pulls VCS down to VCSR) |
 | th | circuits/th.sp | cascoded switched-current track-and-hold with its gate dummy, input steered to a replica load in hold |
 | ladder | circuits/ladder.sp | MOS R-2R current divider, every device one W=4 L=8 nfet_01v8 unit, two in series per leg |
 | steer | circuits/steer.sp | a static terminal cascode of W=1 L=4 units on VCS, with a two-way low-threshold switch at its drain, make-before-break |
@@ -168,7 +170,9 @@ The transistor benches are plain ngspice decks in benches/, run by `signoff run 
 corners of the locked limits (tt, slow, fast and fs_hot), with the dac simulated from its extracted layout. The SAR
 logic runs in Icarus inside ngspice through d_cosim, bridged with 1 ns edges into the transistor drivers of the
 track-and-holds and steering cells. The supply bench runs the logic as kit standard cells synthesized by Yosys from
-the same RTL. The input and reference pins are fed from current sources with 100 MOhm and 1 pF in parallel, and
+the same RTL. The input and reference pins are fed from current sources with 100 MOhm and 1 pF in parallel. The
+reference source is modelled as the chip builds it, a cascoded lvt pfet copy of an ideal 20 uA on a copy of VDD, and
+the input sources give way over their last 0.2 V below VDD, so no pin is driven above VDD while the supply ramps.
 CLK has 1 ns edges through 100 Ohm.
 
 | Bench | What it does |
@@ -181,7 +185,8 @@ CLK has 1 ns edges through 100 Ohm.
 | memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates, with the same node load |
 | bias_loop | loop gain of the bias loop that the IREF pin closes, opened at the gates of the reference diode and of the pfet mirror reference, in the TRACK cycle while the comparator learns |
 | supply | one conversion with both inputs at 30 uA after one warm-up conversion, logic as standard cells |
-| startup | a 10 us supply ramp, reset release, and the first conversion at the centre of code 190 |
+| startup | a 10 us or 1 us supply ramp, reset release 0.45 us later, and the first conversion at the centre of code 193, whose first leg decision lies 1.5 LSB from the 191/192 transition that leg 1 decides; it prints the code error, leg 1 against a settled copy at the end of the first ADD1 (read through a probe dac on the converter's own bias lines), the time from reset release to the first DONE, and each pin's highest voltage above VDD |
+| bias_startup | the bias and the drawn dac alone through the same ramps, with START timed as the logic times it, and leg 1 and the bias lines against a settled copy at the first leg decision |
 | th_loop | loop gain of the track-and-hold in track, opened at the input switch, at 10 and 30 uA |
 | dac_dnl | the 14 leg currents of the dac at DC, with the nodes at the level of a learning comparator at that corner, and the DNL and INL that they give with an ideal comparator |
 | comparator_noise | .noise estimate of the held memory noise and the compare phase, and the converter's input-referred estimate with both track-and-holds |
