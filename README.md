@@ -185,7 +185,7 @@ CLK has 1 ns edges through 100 Ohm.
 | memory_loop | loop gain of a comparator memory while it learns, opened at the memory gates, with the same node load |
 | bias_loop | loop gain of the bias loop that the IREF pin closes, opened at the gates of the reference diode and of the pfet mirror reference, in the TRACK cycle while the comparator learns |
 | supply | one conversion with both inputs at 30 uA after one warm-up conversion, logic as standard cells |
-| startup | a 10 us or 1 us supply ramp, reset release 0.45 us later, and the first conversion at the centre of code 193, whose first leg decision lies 1.5 LSB from the 191/192 transition that leg 1 decides; it prints the code error, leg 1 against a settled copy at the end of the first ADD1 (read through a probe dac on the converter's own bias lines), the time from reset release to the first DONE, and each pin's highest voltage above VDD |
+| startup | a 10 us or 1 us supply ramp, reset release 0.45 us later, and the first conversion at the centre of code 193, whose first leg decision lies 1.5 LSB from the 191/192 transition that leg 1 decides; it prints the code error, leg 1 against a settled copy averaged over the compare phase of the first ADD1 (read through a probe dac on the converter's own bias lines), the time from reset release to the first DONE, and each pin's highest voltage above VDD |
 | bias_startup | the bias and the drawn dac alone through the same ramps, with START timed as the logic times it, and leg 1 and the bias lines against a settled copy at the first leg decision |
 | th_loop | loop gain of the track-and-hold in track, opened at the input switch, at 10 and 30 uA |
 | dac_dnl | the 14 leg currents of the dac at DC, with the nodes at the level of a learning comparator at that corner, and the DNL and INL that they give with an ideal comparator |
