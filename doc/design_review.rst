@@ -314,3 +314,92 @@ same columns. No limit was eased. E2 and E4 are open.
        still above 0.25 LSB at slow: the P and N reference sinks' ratio, in triode, and a systematic error at
        slow set the mid-scale code (doc/failures/dac-terminal-reference.rst). dnl_stretch is met at 0.203 LSB.
      - dac_dnl_mismatch at every locked corner (in signoff/pending); dnl_stretch
+
+Review of the rebuilt steering cell
+-----------------------------------
+
+The converter with its rebuilt steering cell was reviewed by rerunning its whole CI on a clean clone, by first
+conversions after power-up at inputs beside the transitions that leg 1 decides, and by a reading of the
+netlists with the bias and dac run through supply ramps at nine corners. The plan's power-up, power-down and
+bias-budget revision was then read against the circuits by hand. F7, F8 and F10 concern power-down, which is
+not built yet and stands in signoff/pending. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - With the startup bench's 10 us ramp, the first conversion at the centre of code 193 read 191 at fs_hot,
+       because leg 1 was still 508 nA high 0.75 us after reset release. With a 1 us ramp VCS stayed pinned at
+       VDD past reset release and first conversions beside leg 1's transitions read up to 18 LSB off.
+     - serious
+     - START from the logic (high in reset and for the first four cycles of the wake count) joins sixteen
+       copies of the VGL stack and its feed to VGL, at the same current density, and turns on an amplifier
+       that sinks VCS down to VCSR, which settles first. The logic holds its first TRACK for eight cycles.
+       In CI b2c6daf the first conversion at the centre of code 193 is exact at every corner after both ramps, and
+       leg 1 is within -1.46 to -0.84 nA of its settled current at the first leg decision after the 10 us ramp and
+       within -10.6 to +12.0 nA after the 1 us ramp. The attempts are in the failure note "Bias start-up drive".
+     - startup_leg_error, startup_leg_error_fast and startup_fast at every locked corner; startup at the
+       centre of code 193; bias_startup_leg_error with its planted fault
+   * - F2
+     - The IREF pin rose up to 0.95 V above VDD during the ramp, because the bench's ideal source had no
+       compliance and the bias gave it no path.
+     - serious
+     - The bench's IREF source is the chip's reference as built, a cascoded lvt pfet copy of an ideal 20 uA
+       from VDD with the old 100 MOhm and 1 pF at the pin. It delivers 20 uA within 0.03 % for pin voltages
+       of 0.7 to 1.1 V at every corner, and cannot drive the pin above VDD. The input pin sources give way
+       over their last 0.2 V below VDD in the same way. No pin rises above VDD during either ramp in CI b2c6daf; the
+       IREF pin peaks at 1.10 to 1.27 V (10 us ramp) and 1.51 to 1.54 V (1 us ramp).
+     - the startup bench's printed pin voltages at every corner
+   * - F3
+     - The mirror copies carried 7.0 to 7.5 uA against the 5 uA of their comments, because the reference
+       diode runs in triode while XMN1 is saturated, and the bias drew about 97 uA.
+     - moderate
+     - XMN1 is W=4.35 for 5 uA, and the VGL and tap stacks are 0.68 of their old widths, so they keep their
+       old current density at 5 and 20 uA: narrowing XMN1 alone lowered VGL, which lowered D0 and raised
+       VBN, and left the copy at 6.35 uA. XMCR now runs at the legs' 156 nA a unit. The comments give the
+       currents that flow. The bias draws 68.6 uA at tt (CI b2c6daf).
+     - supply_budget; the supply bench's printed bias current
+   * - F4
+     - The tap stacks' m=4 groups drew one mismatch sample for four copies.
+     - moderate
+     - Every group with m carries mult equal to m. dac_dnl_mismatch reads 0.180, 0.231, 0.191 and 0.194 LSB
+       at tt, slow, fast and fs_hot (signoff sim at commit ad50630; 0.231 LSB at slow sample 28 in CI b2c6daf),
+       and leaves the open list.
+     - dac_dnl_mismatch at every locked corner
+   * - F5
+     - In 7 of 124 dac_dnl runs the first operating point fell back to a transient one.
+     - moderate
+     - The cause was the comparator's disabled follower drains, held only by leakage at slow, not the latch.
+       Each gets a 10 GOhm tie to the rail its own enable would connect, and the deck checks the ties. No run of the
+       124 fell back in the four-corner runs of the fix (failure note "dac_dnl operating point found only by the
+       transient fallback").
+     - dac_dnl and dac_dnl_mismatch without the fallback note
+   * - F6
+     - VGL (35 pF) and VCS (16 pF) could not settle from their own currents within a 10-cycle wake count.
+     - serious
+     - As F1: the start-up drive brings the lines to their levels while START is high, and the wake count of
+       eight cycles puts the first leg decision 2.4 us and the first DONE 3.6 us after the first clock edge
+       after reset release. The first DONE comes 3.766 to 3.770 us after reset release at every corner after both
+       ramps (CI b2c6daf).
+     - startup_first_done and startup_first_done_fast at every locked corner
+   * - F9
+     - The comment currents of the mirror copies added to 70 uA, not the plan's 50 uA.
+     - moderate
+     - The budget is 70 uA and the supply target 208 uA at tt, as the plan now says. The supply reads
+       212.5 uA at tt in CI b2c6daf, above the 208 uA target, and stands in signoff/pending with a run that
+       read 206.8 uA.
+     - supply_budget
+   * - F11
+     - The agreement bench exited with 1 in a checkout whose path has capitals, because ngspice lowercased
+       the absolute path of the SAR logic in its deck.
+     - serious
+     - The model bench copies each file that a deck names by absolute path into the run folder under a
+       lowercase name. A clone under /tmp/CapsCheck/Inscad ran the agreement bench at tt to the end with
+       max_diff_lsb 0 (signoff sim at commit f4f3287).
+     - the unit test CapitalPath, which writes the agreement deck from such a path

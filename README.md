@@ -18,8 +18,8 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit 55432d1 on 2026-12-20,
-with an empty HOME, here called the CI run of 55432d1. In every converter and dac bench the dac is simulated from its
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit b2c6daf on 2026-12-21,
+with an empty HOME, here called the CI run of b2c6daf. In every converter and dac bench the dac is simulated from its
 extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator and
 clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run the
 real-number model with parameters that the same run simulated from those blocks at the same corner and sample. The
@@ -30,70 +30,63 @@ pfet, 1.7 V, 85 C). Worst means the worst value over the corners, samples and co
 |---|---|---|---|---|---|
 | function_tt | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | met |
 | code_error | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | met |
-| cm_shift | at most 1 LSB | 1 LSB | tt, slow and fs_hot | transistors, extracted dac | met |
-| comparator_resolve | at most 100 ns | 7.31 ns | slow, 40 uA, -40 C | transistors, extracted dac | met |
-| dnl (30 samples) | at most 0.9 LSB | 0.203 LSB | tt, sample 16 | model, extracted dac | met |
-| inl (30 samples) | at most 1.5 LSB | 0.226 LSB | tt, sample 16 | model, extracted dac | met |
-| dnl_stretch (30 samples) | at most 0.5 LSB (stretch) | 0.203 LSB | tt, sample 16 | model, extracted dac | met |
-| sfdr | at least 45 dB | 67.2 dB | fast | model, extracted dac | met |
-| supply_current | at most 300 uA | 234.5 uA | tt | transistors, extracted dac, logic as kit cells | met |
+| cm_shift | at most 1 LSB | 1 LSB | tt | transistors, extracted dac | met |
+| comparator_resolve | at most 100 ns | 7.35 ns | slow, 40 uA, -40 C | transistors, extracted dac | met |
+| dnl (30 samples) | at most 0.9 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | met |
+| inl (30 samples) | at most 1.5 LSB | 0.298 LSB | tt, sample 28 | model, extracted dac | met |
+| dnl_stretch (30 samples) | at most 0.5 LSB (stretch) | 0.226 LSB | tt, sample 2 | model, extracted dac | met |
+| sfdr | at least 45 dB | 67.4 dB | fast | model, extracted dac | met |
+| supply_current | at most 300 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | met |
 | model_agreement | at most 1 LSB | 1 LSB | slow | model against transistors, extracted dac | met |
-| th_stability | at least 45 deg | 64.7 deg | slow, 30 uA | schematic | met |
+| th_stability | at least 45 deg | 64.2 deg | slow, 30 uA | schematic | met |
 | comparator_stability | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | met |
-| memory_stability | at least 45 deg | 74.2 deg | slow, 40 uA | schematic, extracted dac on the nodes | met |
-| bias_stability | at least 45 deg | 86.4 deg | slow | transistors, extracted dac | met |
+| memory_stability | at least 45 deg | 74.3 deg | slow, 40 uA | schematic, extracted dac on the nodes | met |
+| bias_stability | at least 45 deg | 76.7 deg | slow | transistors, extracted dac | met |
 | startup | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | met |
 | logic_bench | 0 failures | 0 | Icarus | model and RTL | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | | routed logic, kit cells | met |
-| flow_setup_slack | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | met |
-| flow_hold_slack | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | met |
-| dnl_corners (own row) | at most 0.9 LSB | 0.153 LSB | fs_hot | model, extracted dac | met |
-| inl_corners (own row) | at most 1.5 LSB | 0.121 LSB | fs_hot | model, extracted dac | met |
-| dac_dnl (own row) | at most 0.25 LSB | 0.095 LSB | fs_hot | extracted dac | met |
-| dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.095 LSB | fs_hot | extracted dac | met |
-| dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.252 LSB | slow, sample 16 | extracted dac | pending: missed at slow in one sample, after the recorded attempts |
-| comparator_threshold (own row) | within 10 nA | +0.50 nA | slow | transistors, extracted dac | met |
-| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +63.3 nA | tt, 40 uA, sample 14 | transistors, extracted dac | pending: missed after six attempts |
+| flow_setup_slack | at least 0 ns | 2.945 ns | slow | routed logic, kit cells | met |
+| flow_hold_slack | at least 0 ns | 0.160 ns | fast | routed logic, kit cells | met |
+| startup_leg_error (own row, 10 us ramp) | within 15.6 nA | -1.46 nA | fast | transistors, extracted dac | met |
+| startup_leg_error_fast (own row, 1 us ramp) | within 15.6 nA | +12.0 nA | fs_hot | transistors, extracted dac | met |
+| startup_first_done (own row, 10 us ramp) | at most 4 us | 3.770 us | slow | transistors | met |
+| startup_first_done_fast (own row, 1 us ramp) | at most 4 us | 3.770 us | slow | transistors | met |
+| startup_fast (own row, 1 us ramp) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | met |
+| bias_startup_leg_error (own row, both ramps) | within 15.6 nA | +13.9 nA | fs_hot, 1 us ramp | bias and extracted dac | met |
+| supply_budget (own row, the plan's target) | at most 208 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | pending: see signoff/pending |
+| dnl_corners (own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | met |
+| inl_corners (own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | met |
+| dac_dnl (own row) | at most 0.25 LSB | 0.045 LSB | fs_hot | extracted dac | met |
+| dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.231 LSB | slow, sample 28 | extracted dac | met |
+| comparator_threshold (own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | met |
+| comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +83.2 nA | tt, 40 uA, sample 4 | transistors, extracted dac | pending: missed after six attempts |
 | comparator_noise (own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | pending: missed after three attempts |
-| dac_dnl in signoff/crossed.toml (own row) | at most 0.25 LSB | 0.095 LSB | fs_hot_low | extracted dac | met at all eight crossings |
-| dnl in signoff/crossed.toml (own row) | at most 0.9 LSB | 0.153 LSB | fs_hot_low | model, extracted dac | met at all eight crossings |
-| inl in signoff/crossed.toml (own row) | at most 1.5 LSB | 0.123 LSB | ff_hot_low | model, extracted dac | met at all eight crossings |
+@CROSSED@
 
-The convert bench read codes 3, 65, 128, 190 and 252 exactly at every corner, and the accumulator nodes sat at
-1.13 to 1.29 V (tt), 0.82 to 0.97 V (slow), 1.41 to 1.58 V (fast) and 1.26 to 1.43 V (fs_hot) at the end of the
-sample phases. The dac_dnl deck takes its node level from a learning comparator with 30 uA nodes, which reads
-1.17, 0.86, 1.45 and 1.30 V there, inside each range. The cmsweep bench read 127 or 128 at every common mode of
-every corner. The start-up bench's first conversion read 190 for 190 at every corner. The agreement bench's six
-inputs gave codes 8, 51, 100, 147, 195 and 244 on transistors at every corner, with the model equal except 7 for
-8 at slow. The model's SFDR is 67.2 to 68.1 dB, with an SNDR of 49.6 to 50.0 dB (7.94 to 8.01 bits). Without
-mismatch its DNL is 0.059 to 0.153 LSB and its INL 0.051 to 0.121 LSB at slow, fast and fs_hot.
-
-The dac's leg currents give a DNL of 0.017 to 0.095 LSB at the four corners and 0.018 to 0.095 LSB at the eight
-crossings. Under mismatch the worst of 30 samples is 0.252 LSB at slow, 0.201 LSB at tt, 0.184 LSB at fast and
-0.213 LSB at fs_hot; the slow corner misses the project's 0.25 LSB in one sample of 30. The comparator threshold is within
-0.51 nA at every corner and both node currents. Under mismatch it spreads from -29.4 to +30.2 nA with 10 uA nodes
-(18 of 30 samples outside 10 nA) and from -57.0 to +63.3 nA with 40 uA nodes (23 of 30 outside). The model carries
-each sample's own thresholds and leg currents, and the converter's DNL stays within 0.21 LSB in every sample. The
-latch inputs hold 1.43 to 2.05 ns after the strobe before the compare phase ends, while the latch decides in 0.05
-to 0.29 ns. The comparator's own noise estimate reads 6.7 to 7.2 nA with 10 uA nodes and 16.1 to 17.6 nA with
-40 uA nodes. The converter's input-referred noise estimate, both track-and-holds' held noise and the comparator,
-reads 14.1 to 14.5 nA rms with 10 uA nodes and 27.1 to 28.9 nA rms with 40 uA nodes (0.19 LSB); it is an estimate
-from .noise, because ngspice has no periodic noise analysis.
+After power-up the first conversion reads code 193 for code 193 at every corner with both ramps. Leg 1, read over
+the compare phase of the first ADD1 through a probe dac on the converter's own bias lines, is within 1.5 nA of
+its settled current after the 10 us ramp and within -10.6 to +12.0 nA after the 1 us ramp. The first DONE comes
+3.766 to 3.770 us after reset release, and no pin rises above VDD at any point of either ramp (the IREF pin's
+highest voltage is 1.10 to 1.27 V after the 10 us ramp and 1.51 to 1.54 V after the 1 us ramp, with VDD at 1.7 to
+1.9 V). The bias draws 68.6 uA of its 70 uA budget at tt. The dac's leg currents give a DNL of 0.009 to 0.045 LSB
+at the four corners, and under mismatch the worst of 30 samples is 0.180, 0.231, 0.191 and 0.194 LSB at tt, slow,
+fast and fs_hot. The comparator threshold is within 0.51 nA at every corner and both node currents. Under
+mismatch it spreads from -35.5 to +38.7 nA with 10 uA nodes (15 of 30 samples outside 10 nA) and from -74.5 to
++83.2 nA with 40 uA nodes (21 of 30 outside). The model carries each sample's own thresholds and leg currents, and
+the converter's DNL stays within 0.23 LSB in every sample. The noise figures are those of the comparator_noise
+bench, whose comparator estimate reads at most 17.6 nA with 40 uA nodes.
 
 The drawn dac passed DRC (KLayout's deck and Magic's full rules) with no violation and LVS in netgen, and
-signoff/dac.toml and signoff/crossed.toml ended in SIGNOFF PASS. All five planted faults were caught: the swapped
+signoff/dac.toml and signoff/crossed.toml ended in SIGNOFF PASS. All six planted faults were caught: the swapped
 steering enables failed function_tt, leg 1's terminal cascode with 32 units failed dnl_corners, DONE left out of
-reset failed logic_reset, the decisions stored in reversed bit order failed logic_bench, and the dump switch
-driver drawn on the wrong enable failed the dac's LVS.
+reset failed logic_reset, the decisions stored in reversed bit order failed logic_bench, the exchanged inputs of
+the start-up pull-down of VCS failed bias_startup_leg_error, and the dump switch driver drawn on the wrong enable
+failed the dac's LVS.
 
-The whole of CI took 2405 s for `make test` on 8 cores, against the target of 30 minutes. The machine that ran
-it is about three times slower than the one that made the figures of the CI run of c8df655: the convert bench's
-transient took 609 s at tt there against 221 s, with eight simulations sharing the cores in both runs. The work of
-`make test` adds up to about 15,000 s of simulation, which eight cores share evenly, so the run lasts about as
-long as that work divided by eight. One sample of the linearity bench took about 67 s here and one of the
-agreement bench about 680 s, both sharing the cores. The target of 60 s a model bench sample and the CI time are
-missed on this machine, and both stand in signoff/pending.
+The whole of CI took @CITIME@ s for `make test` on 8 cores, against the target of 30 minutes, which stands in
+signoff/pending with the model bench's time per sample. The start-up bench now runs both ramps at every corner
+with a probe and a reference dac, and every converter transient is 1.6 us longer for the wake count.
 
 Only SIGNOFF PASS is signed off. signoff/inscad.toml ended in SIGNOFF OPEN, because the rows above marked pending
 stand in signoff/pending, which lists every row that is not met yet, each with its best figure and its recorded

@@ -26,7 +26,7 @@ simulations.
 | ladder (two) | MOS R-2R current divider of identical W=4 um, L=8 um nfet_01v8 units, two in series in each leg. Leg k carries IREF/2^k. |
 | steer (fourteen) | a static terminal cascode under each leg, one unit for each 156 nA, with a two-way switch at its drain that sends the leg either to its accumulator node or to the dump, make-before-break |
 | comparator | a current memory and an inverter-feedback stage on each node, the exchange of the memory outputs, a differential stage and a regenerative latch |
-| bias | mirror fed by IREF, with the ladder gate reference, the leg terminal reference (VCS) taken from a stack of ladder-like units, and the track-and-hold cascode bias |
+| bias | mirror fed by IREF, with the ladder gate reference, the leg terminal reference (VCS) taken from a stack of ladder-like units, the track-and-hold cascode bias and the start-up drive, 70 uA in all |
 | clkgen | comparator phases and CLK_SAR, 10 to 30 ns after CLK |
 | sar | cycle counter, decision register, steering enables, TRACK, DOUT and DONE |
 
@@ -38,14 +38,16 @@ The ladders with their steering cells and reference sinks form the drawn dac cor
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | INP, INN | current in | 10 to 30 uA flowing into the pin, pin voltage 0.5 to 0.75 V |
-| IREF | current in | 20 uA flowing into the pin, which sets the full scale |
+| IREF | current in | 20 uA flowing into the pin, which sets the full scale; it must come from a pfet-output source on VDD (see Start-up) |
 | CLK | in | 5 MHz, 50 % duty cycle |
-| RST_N | in | active low, asserted asynchronously and released on a clock edge |
+| RST_N | in | active low, asserted asynchronously and released on a clock edge; both track-and-holds hold while it is low |
 | DOUT[7:0] | out | offset-binary code of the last conversion |
 | DONE | out | high for one clock cycle after every conversion |
 
 The input and reference pins expect current sources of high output impedance. The characterization below feeds
-them from current sources with 100 MOhm and 1 pF in parallel, and CLK with 1 ns edges through 100 Ohm.
+them from current sources with 100 MOhm and 1 pF in parallel, and CLK with 1 ns edges through 100 Ohm. The
+reference source is modelled as the chip builds it, a cascoded lvt pfet copy of an ideal 20 uA, and the input
+sources give way over their last 0.2 V below VDD, as pfet outputs do.
 
 ## Transfer function
 
@@ -72,8 +74,8 @@ A conversion takes ten cycles of CLK, 2 us at 5 MHz. Decision c0 is the MSB of D
 In cycle ADDk leg k carries IREF/2^k. If c(k-1) is 1, leg k of the N ladder joins ACCN, otherwise leg k of the P
 ladder joins ACCP. The two leg 1 currents in TRACK and RESET keep both comparator memories conducting, so the SIGN
 cycle never starts from cut-off. DONE rises with CLK_SAR in RESET and falls with CLK_SAR in the next TRACK, so you
-should read DOUT while DONE is high. After RST_N is released, the logic waits two clock edges and then starts a
-conversion with a TRACK cycle.
+should read DOUT while DONE is high. After RST_N is released, the logic waits two clock edges, passes through a
+RESET cycle and then holds its first TRACK for the wake count (see Start-up).
 
 Within each cycle the comparator works to this schedule:
 
@@ -85,10 +87,34 @@ Within each cycle the comparator works to this schedule:
 | 100 ns | CLK falls. The memory gates are held, and after about 2 ns the memory outputs are exchanged, so each node integrates the difference. |
 | 200 ns | CLK rises, and the latch strobes. |
 
+## Start-up
+
+The bias lines carry tens of picofarads of gates (VGL about 35 pF, VCS about 16 pF), which their own 5 and 20 uA
+would take tens of microseconds to settle. A start-up drive, enabled by the logic's internal START, settles them
+instead: sixteen more copies of the VGL stack and its feed join VGL at the same current density, and an amplifier
+sinks VCS down to VCSR, which carries the same stack on a fifth of the capacitance. START is high while RST_N is
+low and for the first four cycles of the wake count, and the logic holds its first TRACK for the whole wake count,
+so the first DONE carries a settled code and needs no wait of your own.
+
+| Step | Requirement or figure |
+|---|---|
+| VDD ramp | from 0 to 1.7 V or more; characterized with 1 us and 10 us ramps, IREF applied throughout |
+| IREF source | a pfet output from VDD, for example a cascoded copy of the chip's reference, so the pin is never driven above VDD; in steady state 20 uA within 0.05 % |
+| Reset release | 0.45 us or more after VDD reaches its final value |
+| Wake count | 8 cycles of TRACK after the RESET cycle; START falls after the fourth |
+| First leg decision | the end of ADD1, 12 CLK_SAR edges after the first edge after reset release |
+| First DONE | 18 CLK_SAR edges after the first edge after reset release, 3.766 to 3.770 us after reset release (CI b2c6daf) |
+
+Leg 1 is within 1.5 nA of its settled current at the first leg decision after a 10 us ramp and within -10.6 to
++12.0 nA after a 1 us ramp at the four corners (CI b2c6daf), against 15.6 nA (0.1 LSB), and the first conversion
+is exact at code 193, whose first leg decision lies beside the 191/192 transition that leg 1 decides. A 1 % error
+in IREF moves the full-scale codes by more than 1 LSB, so the reference must hold its current whatever the pin
+voltage.
+
 ## Performance
 
-Every figure below was measured by the clean-clone CI run of commit 55432d1 (`bash .ci/run`) on 2026-12-20, here
-called CI 55432d1. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
+Every figure below was measured by the clean-clone CI run of commit b2c6daf (`bash .ci/run`) on 2026-12-21, here
+called CI b2c6daf. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
 1.9 V, 85 C, low R and C) and fs_hot (fast nfet, slow pfet, 1.7 V, 85 C). Rows with a sample count take
 fixed-seed mismatch draws at tt, or at the corners that the row names. The source column says what was simulated:
 the transistors with the dac extracted from its layout (Magic, capacitance only) and the other analog blocks from
@@ -97,41 +123,45 @@ block figures simulated at the same corner and sample.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI 55432d1 |
-| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI 55432d1 |
-| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt, slow and fs_hot | transistors, extracted dac | CI 55432d1 |
-| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.31 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI 55432d1 |
-| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.203 LSB | tt, sample 16 | model, extracted dac | CI 55432d1 |
-| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.226 LSB | tt, sample 16 | model, extracted dac | CI 55432d1 |
-| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.203 LSB | tt, sample 16 | model, extracted dac | CI 55432d1 |
-| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.153 LSB | fs_hot | model, extracted dac | CI 55432d1 |
-| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.121 LSB | fs_hot | model, extracted dac | CI 55432d1 |
-| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.153 and 0.123 LSB | fs_hot_low and ff_hot_low | model, extracted dac | CI 55432d1 |
-| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.2 dB | fast | model, extracted dac | CI 55432d1 |
-| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 234.5 uA | tt | transistors, extracted dac, logic as kit cells | CI 55432d1 |
-| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI 55432d1 |
-| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.7 deg | slow, 30 uA | schematic | CI 55432d1 |
-| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI 55432d1 |
-| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.2 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI 55432d1 |
-| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 86.4 deg | slow | transistors, extracted dac | CI 55432d1 |
-| First conversion after power-up (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI 55432d1 |
-| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI 55432d1 |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI 55432d1 |
-| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI 55432d1 |
-| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 3.135 ns | slow | routed logic, kit cells | CI 55432d1 |
-| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.158 ns | fast | routed logic, kit cells | CI 55432d1 |
-| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.095 LSB | fs_hot | extracted dac | CI 55432d1 |
-| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.095 LSB | fs_hot_low | extracted dac | CI 55432d1 |
-| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.252 LSB | slow, sample 16 | extracted dac | CI 55432d1 |
-| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | +0.50 nA | slow | transistors, extracted dac | CI 55432d1 |
-| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +63.3 nA | tt, 40 uA, sample 14 | transistors, extracted dac | CI 55432d1 |
-| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI 55432d1 |
+| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI b2c6daf |
+| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI b2c6daf |
+| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt | transistors, extracted dac | CI b2c6daf |
+| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.35 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI b2c6daf |
+| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI b2c6daf |
+| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.298 LSB | tt, sample 28 | model, extracted dac | CI b2c6daf |
+| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI b2c6daf |
+| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | CI b2c6daf |
+| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | CI b2c6daf |
+@CROSSED_DS@
+| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.4 dB | fast | model, extracted dac | CI b2c6daf |
+| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI b2c6daf |
+| Supply current against the plan's target (supply_budget, own row) | at most 208 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI b2c6daf |
+| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI b2c6daf |
+| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.2 deg | slow, 30 uA | schematic | CI b2c6daf |
+| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI b2c6daf |
+| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.3 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI b2c6daf |
+| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 76.7 deg | slow | transistors, extracted dac | CI b2c6daf |
+| First conversion after power-up, 10 us ramp (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI b2c6daf |
+| First conversion after power-up, 1 us ramp (startup_fast, own row) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI b2c6daf |
+| Leg 1 at the first leg decision, 10 us ramp (startup_leg_error, own row) | within 15.6 nA | -1.46 nA | fast | transistors, extracted dac | CI b2c6daf |
+| Leg 1 at the first leg decision, 1 us ramp (startup_leg_error_fast, own row) | within 15.6 nA | +12.0 nA | fs_hot | transistors, extracted dac | CI b2c6daf |
+| Reset release to the first DONE, both ramps (startup_first_done and _fast, own rows) | at most 4 us | 3.770 us | slow | transistors | CI b2c6daf |
+| Leg 1 at the first leg decision, bias and dac alone, both ramps (bias_startup_leg_error, own row) | within 15.6 nA | +13.9 nA | fs_hot, 1 us ramp | bias and extracted dac | CI b2c6daf |
+| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI b2c6daf |
+| Unknown outputs and wrong levels in reset (logic_reset) | 0 | 0 | Icarus | RTL | CI b2c6daf |
+| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI b2c6daf |
+| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 2.945 ns | slow | routed logic, kit cells | CI b2c6daf |
+| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.160 ns | fast | routed logic, kit cells | CI b2c6daf |
+| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.045 LSB | fs_hot | extracted dac | CI b2c6daf |
+| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.231 LSB | slow, sample 28 | extracted dac | CI b2c6daf |
+| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | CI b2c6daf |
+| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +83.2 nA | tt, 40 uA, sample 4 | transistors, extracted dac | CI b2c6daf |
+| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI b2c6daf |
 
 Every row of the specification is met, the stretch DNL included. The rows marked own row are the project's. Of
-those, the dac's DNL under mismatch at slow, the comparator threshold under mismatch and the comparator noise
-estimate are missed, and stand as open items with their recorded attempts (see Known limits). The converter's DNL
-and INL meet the specification in every mismatch sample, with each sample's own leg currents and thresholds in the
-model.
+those, the supply current against the plan's 208 uA target, the comparator threshold under mismatch and the
+comparator noise estimate are missed, and stand as open items (see Known limits). The converter's DNL and INL meet
+the specification in every mismatch sample, with each sample's own leg currents and thresholds in the model.
 
 ## Noise
 
@@ -161,6 +191,9 @@ write that file from block simulations at the corner and sample that they run, s
 to one named run. With tests/cases/model_ideal.txt the model gives the ideal transfer function exactly.
 
 ## Curves
+
+The curves below are from CI 55432d1, before the bias went to its 70 uA budget and gained its start-up
+drive, and were not redrawn. The tables above give the figures of CI b2c6daf.
 
 The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 16 at tt of CI 55432d1
 (`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_16 PLOT_CORNER=fast`). The largest steps fall at the major
@@ -204,14 +237,13 @@ and III) from charge into current. Each block of that converter is replaced as f
 
 ## Known limits
 
-The figures are from CI 55432d1 unless another run is named.
+The figures are from CI b2c6daf unless another run is named.
 
-- The dac's leg currents under mismatch give a DNL of up to 0.252 LSB at slow (one sample of 30 over), 0.201 LSB
-  at tt, 0.184 LSB at fast and 0.213 LSB at fs_hot, against the project's own budget of 0.25 LSB. The converter's
-  DNL stays within 0.21 LSB in every sample. The ratio of the P and N reference sinks, which run in triode, and a systematic
-  error at slow set the mid-scale code.
-- Under mismatch the comparator's threshold spreads from -29.4 to +30.2 nA with 10 uA nodes and from -57.0 to
-  +63.3 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to 0.4 LSB that grows with the
+- The supply current reads 212.5 uA at tt against the plan's target of 208 uA, with the bias at 68.6 uA of its
+  70 uA budget. A run that differed only in the bench's reference source read 206.8 uA, so the figure moves by
+  about 6 uA between runs with both inputs at 30 uA. The specification's 300 uA is met.
+- Under mismatch the comparator's threshold spreads from -35.5 to +38.7 nA with 10 uA nodes and from -74.5 to
+  +83.2 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to 0.5 LSB that grows with the
   node current, and the model carries each sample's own.
 - The comparator's noise estimate is 17.6 nA rms with 40 uA nodes against its 10 nA budget.
 - The comparator's memories learn a step to within 24 to 59 nA rather than 10 nA, and the model applies one
@@ -221,3 +253,7 @@ The figures are from CI 55432d1 unless another run is named.
   comparator and track-and-holds carry no well junction in simulation.
 - The plan's block budgets for memory learning, gate-switch injection and node excursion are still missed at block
   level, and the converter rows above are met with them.
+- Leg 1 after a 1 us supply ramp is within 12.0 nA of its settled current at the first leg decision, against
+  15.6 nA, and the bias and dac alone read up to 13.9 nA at fs_hot, so the start-up margin is smallest for fast
+  ramps at fs_hot. Ramps between 10 and 100 us were not simulated.
+- Power-down is not built. The converter draws its full supply current whenever it is powered.
