@@ -72,12 +72,13 @@ With START high the lines now sit at their settled levels to within 0.4 mV (VGL)
 VCSR) at every corner, so little is left to settle when START falls. The full converter's startup bench reads
 the same leg through a probe dac on the converter's own lines; its figures are in the CI run.
 
-In the full converter the first startup runs (CI run of a9d7004's parent 5137796) read leg 1 at one instant, just
+In the full converter the first startup runs (CI run of 5137796) read leg 1 at one instant, just
 after the strobe that ends the first ADD1, against a reference fed from an ideal 20 uA, and missed by up to 21 nA
 at slow and fast. Two things in that reading were not start-up errors. The 100 MOhm at the converter's IREF pin
 takes 0.05 % of IREF, about 5 nA of leg 1, which the ideal reference did not lose, so the reference now has the
 same source. And the clock generator and the track-and-holds kick VBN and VCN at fixed points of every cycle: a
-run carried on for three more conversions at slow after the 1 us ramp read -7.4, -10.1 and -9.2 nA at the same
+run at slow after the 1 us ramp, carried on for two more conversions with its waveform written (signoff sim of
+the startup bench at commit 58bef40), read -7.4, -10.1 and -9.2 nA at the same
 instant of the first three conversions, but +3.2, +2.9 and +1.7 nA averaged over their compare phases. The bench
 now averages leg 1 over the compare phase of the first ADD1, where the nodes integrate the difference, and prints
 the value at the strobe beside it.
