@@ -358,6 +358,11 @@ figures.
   The compare phase ends on a second detector of the sample ramp, 1.3 to 2.5 ns after the strobe and about 2 ns
   before the sample phase, after the latch has decided.
 - VCN is driven from about 12 kOhm into 3.6 pF, because both track-and-holds kick it at each mode change.
+- The start-up drive is timed by the logic, which raises START in reset and for the first four cycles of the wake
+  count, rather than by a detector of the lines' levels. The feed copies of the drive join the pfet mirror gate
+  through a transmission gate, because their gates switched on that gate kicked every pfet copy when START fell,
+  and VCS has a pull-down amplifier to VCSR of its own, because after a 1 us ramp it overshoots to VDD and its
+  stack brings it back only slowly (doc/failures/bias-startup-drive.rst).
 
 ## Documents
 
