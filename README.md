@@ -362,7 +362,7 @@ figures.
   count, rather than by a detector of the lines' levels. The feed copies of the drive join the pfet mirror gate
   through a transmission gate, because their gates switched on that gate kicked every pfet copy when START fell,
   and VCS has a pull-down amplifier to VCSR of its own, because after a 1 us ramp it overshoots to VDD and its
-  stack brings it back only slowly (doc/failures/bias-startup-drive.rst).
+  stack brings it back only slowly (the failure note "Bias start-up drive").
 
 ## Documents
 
