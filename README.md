@@ -58,11 +58,14 @@ pfet, 1.7 V, 85 C). Worst means the worst value over the corners, samples and co
 | dnl_corners (own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | met |
 | inl_corners (own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | met |
 | dac_dnl (own row) | at most 0.25 LSB | 0.045 LSB | fs_hot | extracted dac | met |
+| dac_dnl in signoff/dac.toml (own row) | at most 0.25 LSB | 0.045 LSB | fs_hot | extracted dac | met |
 | dac_dnl_mismatch (own row, 30 samples) | at most 0.25 LSB | 0.231 LSB | slow, sample 28 | extracted dac | met |
 | comparator_threshold (own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | met |
 | comparator_threshold_mismatch (own row, 30 samples) | within 10 nA | +83.2 nA | tt, 40 uA, sample 4 | transistors, extracted dac | pending: missed after six attempts |
 | comparator_noise (own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | pending: missed after three attempts |
-@CROSSED@
+| dac_dnl in signoff/crossed.toml (own row) | at most 0.25 LSB | 0.053 LSB | ff_hot_low | extracted dac | met at all eight crossings |
+| dnl in signoff/crossed.toml (own row) | at most 0.9 LSB | 0.103 LSB | fs_hot_low | model, extracted dac | met at all eight crossings |
+| inl in signoff/crossed.toml (own row) | at most 1.5 LSB | 0.123 LSB | ss_cold_high | model, extracted dac | met at all eight crossings |
 
 After power-up the first conversion reads code 193 for code 193 at every corner with both ramps. Leg 1, read over
 the compare phase of the first ADD1 through a probe dac on the converter's own bias lines, is within 1.5 nA of

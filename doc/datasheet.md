@@ -132,7 +132,8 @@ block figures simulated at the same corner and sample.
 | Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI b2c6daf |
 | DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | CI b2c6daf |
 | INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | CI b2c6daf |
-@CROSSED_DS@
+| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.103 and 0.123 LSB | fs_hot_low and ss_cold_high | model, extracted dac | CI b2c6daf |
+| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.053 LSB | ff_hot_low | extracted dac | CI b2c6daf |
 | SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.4 dB | fast | model, extracted dac | CI b2c6daf |
 | Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI b2c6daf |
 | Supply current against the plan's target (supply_budget, own row) | at most 208 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI b2c6daf |
