@@ -392,8 +392,8 @@ not built yet and stands in signoff/pending. No limit was eased.
      - The comment currents of the mirror copies added to 70 uA, not the plan's 50 uA.
      - moderate
      - The budget is 70 uA and the supply target 208 uA at tt, as the plan now says. The supply reads
-       212.5 uA at tt in CI b2c6daf, above the 208 uA target, and stands in signoff/pending with a run that
-       read 206.8 uA.
+       212.5 uA at tt in CI b2c6daf, above the 208 uA target, and stands in signoff/pending (failure note
+       "Supply current above the plan's target").
      - supply_budget
    * - F11
      - The agreement bench exited with 1 in a checkout whose path has capitals, because ngspice lowercased

@@ -241,8 +241,7 @@ and III) from charge into current. Each block of that converter is replaced as f
 The figures are from CI b2c6daf unless another run is named.
 
 - The supply current reads 212.5 uA at tt against the plan's target of 208 uA, with the bias at 68.6 uA of its
-  70 uA budget. A run that differed only in the bench's reference source read 206.8 uA, so the figure moves by
-  about 6 uA between runs with both inputs at 30 uA. The specification's 300 uA is met.
+  70 uA budget. The specification's 300 uA is met.
 - Under mismatch the comparator's threshold spreads from -35.5 to +38.7 nA with 10 uA nodes and from -74.5 to
   +83.2 nA with 40 uA nodes, against a budget of 10 nA. It acts as an offset of up to 0.5 LSB that grows with the
   node current, and the model carries each sample's own.
