@@ -341,7 +341,7 @@ not built yet and stands in signoff/pending. No limit was eased.
      - START from the logic (high in reset and for the first four cycles of the wake count) joins sixteen
        copies of the VGL stack and its feed to VGL, at the same current density, and turns on an amplifier
        that sinks VCS down to VCSR, which settles first. The logic holds its first TRACK for eight cycles.
-       In CI b2c6daf the first conversion at the centre of code 193 is exact at every corner after both ramps, and
+       In CI a9d7004 the first conversion at the centre of code 193 is exact at every corner after both ramps, and
        leg 1 is within -1.46 to -0.84 nA of its settled current at the first leg decision after the 10 us ramp and
        within -10.6 to +12.0 nA after the 1 us ramp. The attempts are in the failure note "Bias start-up drive".
      - startup_leg_error, startup_leg_error_fast and startup_fast at every locked corner; startup at the
@@ -353,7 +353,7 @@ not built yet and stands in signoff/pending. No limit was eased.
      - The bench's IREF source is the chip's reference as built, a cascoded lvt pfet copy of an ideal 20 uA
        from VDD with the old 100 MOhm and 1 pF at the pin. It delivers 20 uA within 0.03 % for pin voltages
        of 0.7 to 1.1 V at every corner, and cannot drive the pin above VDD. The input pin sources give way
-       over their last 0.2 V below VDD in the same way. No pin rises above VDD during either ramp in CI b2c6daf; the
+       over their last 0.2 V below VDD in the same way. No pin rises above VDD during either ramp in CI a9d7004; the
        IREF pin peaks at 1.10 to 1.27 V (10 us ramp) and 1.51 to 1.54 V (1 us ramp).
      - the startup bench's printed pin voltages at every corner
    * - F3
@@ -363,13 +363,13 @@ not built yet and stands in signoff/pending. No limit was eased.
      - XMN1 is W=4.35 for 5 uA, and the VGL and tap stacks are 0.68 of their old widths, so they keep their
        old current density at 5 and 20 uA: narrowing XMN1 alone lowered VGL, which lowered D0 and raised
        VBN, and left the copy at 6.35 uA. XMCR now runs at the legs' 156 nA a unit. The comments give the
-       currents that flow. The bias draws 68.6 uA at tt (CI b2c6daf).
+       currents that flow. The bias draws 68.6 uA at tt (CI a9d7004).
      - supply_budget; the supply bench's printed bias current
    * - F4
      - The tap stacks' m=4 groups drew one mismatch sample for four copies.
      - moderate
      - Every group with m carries mult equal to m. dac_dnl_mismatch reads 0.180, 0.231, 0.191 and 0.194 LSB
-       at tt, slow, fast and fs_hot (signoff sim at commit ad50630; 0.231 LSB at slow sample 28 in CI b2c6daf),
+       at tt, slow, fast and fs_hot (signoff sim at commit ad50630; 0.231 LSB at slow sample 28 in CI a9d7004),
        and leaves the open list.
      - dac_dnl_mismatch at every locked corner
    * - F5
@@ -386,13 +386,13 @@ not built yet and stands in signoff/pending. No limit was eased.
      - As F1: the start-up drive brings the lines to their levels while START is high, and the wake count of
        eight cycles puts the first leg decision 2.4 us and the first DONE 3.6 us after the first clock edge
        after reset release. The first DONE comes 3.766 to 3.770 us after reset release at every corner after both
-       ramps (CI b2c6daf).
+       ramps (CI a9d7004).
      - startup_first_done and startup_first_done_fast at every locked corner
    * - F9
      - The comment currents of the mirror copies added to 70 uA, not the plan's 50 uA.
      - moderate
      - The budget is 70 uA and the supply target 208 uA at tt, as the plan now says. The supply reads
-       212.5 uA at tt in CI b2c6daf, above the 208 uA target, and stands in signoff/pending (failure note
+       212.5 uA at tt in CI a9d7004, above the 208 uA target, and stands in signoff/pending (failure note
        "Supply current above the plan's target").
      - supply_budget
    * - F11

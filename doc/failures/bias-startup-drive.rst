@@ -65,7 +65,7 @@ are leg 1 at the first leg decision, for the 10 us and the 1 us supply ramps.
      - -4.2, -11.9 nA
      - -3.8, +10.6 nA
      - Met at every corner for both ramps (signoff sim bias_startup at commit e924924, against a reference
-       fed from an ideal 20 uA). With the reference fed from the same source as the converter, CI b2c6daf reads
+       fed from an ideal 20 uA). With the reference fed from the same source as the converter, CI a9d7004 reads
        -0.34 to -0.48 nA after the 10 us ramp and -8.0 to +13.9 nA after the 1 us ramp.
 
 With START high the lines now sit at their settled levels to within 0.4 mV (VGL) and 0.7 mV (VCS against

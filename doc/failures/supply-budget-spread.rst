@@ -2,7 +2,7 @@ Supply current above the plan's target
 ======================================
 
 With the bias at its 70 uA budget the plan expects about 205 to 208 uA at tt. The supply bench reads 212.5 uA in
-the CI runs of a9d7004 and b2c6daf, with the bias's own current at 68.6 uA. Both conversions of the bench read
+the CI run of a9d7004, with the bias's own current at 68.6 uA. Both conversions of the bench read
 code 128 in a rerun of that deck with DOUT saved (signoff sim at commit c926c88), so the steering is the same in every
 run.
 

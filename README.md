@@ -18,8 +18,9 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit b2c6daf on 2026-12-21,
-with an empty HOME, here called the CI run of b2c6daf. In every converter and dac bench the dac is simulated from its
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit a9d7004 on 2026-12-21,
+with an empty HOME, here called the CI run of a9d7004. That run ended in SIGNOFF FAIL on one project row,
+supply_budget, which was not yet on the open list and now stands in signoff/pending; nothing else in it failed. In every converter and dac bench the dac is simulated from its
 extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator and
 clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run the
 real-number model with parameters that the same run simulated from those blocks at the same corner and sample. The
@@ -87,7 +88,7 @@ reset failed logic_reset, the decisions stored in reversed bit order failed logi
 the start-up pull-down of VCS failed bias_startup_leg_error, and the dump switch driver drawn on the wrong enable
 failed the dac's LVS.
 
-The whole of CI took @CITIME@ s for `make test` on 8 cores, against the target of 30 minutes, which stands in
+The whole of CI took 3988 s for `make test` on 8 cores, against the target of 30 minutes, which stands in
 signoff/pending with the model bench's time per sample. The start-up bench now runs both ramps at every corner
 with a probe and a reference dac, and every converter transient is 1.6 us longer for the wake count.
 

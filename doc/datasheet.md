@@ -103,10 +103,10 @@ so the first DONE carries a settled code and needs no wait of your own.
 | Reset release | 0.45 us or more after VDD reaches its final value |
 | Wake count | 8 cycles of TRACK after the RESET cycle; START falls after the fourth |
 | First leg decision | the end of ADD1, 12 CLK_SAR edges after the first edge after reset release |
-| First DONE | 18 CLK_SAR edges after the first edge after reset release, 3.766 to 3.770 us after reset release (CI b2c6daf) |
+| First DONE | 18 CLK_SAR edges after the first edge after reset release, 3.766 to 3.770 us after reset release (CI a9d7004) |
 
 Leg 1 is within 1.5 nA of its settled current at the first leg decision after a 10 us ramp and within -10.6 to
-+12.0 nA after a 1 us ramp at the four corners (CI b2c6daf), against 15.6 nA (0.1 LSB), and the first conversion
++12.0 nA after a 1 us ramp at the four corners (CI a9d7004), against 15.6 nA (0.1 LSB), and the first conversion
 is exact at code 193, whose first leg decision lies beside the 191/192 transition that leg 1 decides. A 1 % error
 in IREF moves the full-scale codes by more than 1 LSB, so the reference must hold its current whatever the pin
 voltage.
@@ -114,7 +114,7 @@ voltage.
 ## Performance
 
 Every figure below was measured by the clean-clone CI run of commit b2c6daf (`bash .ci/run`) on 2026-12-21, here
-called CI b2c6daf. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
+called CI a9d7004. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
 1.9 V, 85 C, low R and C) and fs_hot (fast nfet, slow pfet, 1.7 V, 85 C). Rows with a sample count take
 fixed-seed mismatch draws at tt, or at the corners that the row names. The source column says what was simulated:
 the transistors with the dac extracted from its layout (Magic, capacitance only) and the other analog blocks from
@@ -123,41 +123,41 @@ block figures simulated at the same corner and sample.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI b2c6daf |
-| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI b2c6daf |
-| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt | transistors, extracted dac | CI b2c6daf |
-| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.35 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI b2c6daf |
-| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI b2c6daf |
-| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.298 LSB | tt, sample 28 | model, extracted dac | CI b2c6daf |
-| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI b2c6daf |
-| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | CI b2c6daf |
-| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | CI b2c6daf |
-| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.103 and 0.123 LSB | fs_hot_low and ss_cold_high | model, extracted dac | CI b2c6daf |
-| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.053 LSB | ff_hot_low | extracted dac | CI b2c6daf |
-| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.4 dB | fast | model, extracted dac | CI b2c6daf |
-| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI b2c6daf |
-| Supply current against the plan's target (supply_budget, own row) | at most 208 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI b2c6daf |
-| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI b2c6daf |
-| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.2 deg | slow, 30 uA | schematic | CI b2c6daf |
-| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI b2c6daf |
-| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.3 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI b2c6daf |
-| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 76.7 deg | slow | transistors, extracted dac | CI b2c6daf |
-| First conversion after power-up, 10 us ramp (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI b2c6daf |
-| First conversion after power-up, 1 us ramp (startup_fast, own row) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI b2c6daf |
-| Leg 1 at the first leg decision, 10 us ramp (startup_leg_error, own row) | within 15.6 nA | -1.46 nA | fast | transistors, extracted dac | CI b2c6daf |
-| Leg 1 at the first leg decision, 1 us ramp (startup_leg_error_fast, own row) | within 15.6 nA | +12.0 nA | fs_hot | transistors, extracted dac | CI b2c6daf |
-| Reset release to the first DONE, both ramps (startup_first_done and _fast, own rows) | at most 4 us | 3.770 us | slow | transistors | CI b2c6daf |
-| Leg 1 at the first leg decision, bias and dac alone, both ramps (bias_startup_leg_error, own row) | within 15.6 nA | +13.9 nA | fs_hot, 1 us ramp | bias and extracted dac | CI b2c6daf |
-| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI b2c6daf |
-| Unknown outputs and wrong levels in reset (logic_reset) | 0 | 0 | Icarus | RTL | CI b2c6daf |
-| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI b2c6daf |
-| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 2.945 ns | slow | routed logic, kit cells | CI b2c6daf |
-| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.160 ns | fast | routed logic, kit cells | CI b2c6daf |
-| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.045 LSB | fs_hot | extracted dac | CI b2c6daf |
-| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.231 LSB | slow, sample 28 | extracted dac | CI b2c6daf |
-| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | CI b2c6daf |
-| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +83.2 nA | tt, 40 uA, sample 4 | transistors, extracted dac | CI b2c6daf |
-| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI b2c6daf |
+| Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI a9d7004 |
+| Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI a9d7004 |
+| Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt | transistors, extracted dac | CI a9d7004 |
+| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.35 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI a9d7004 |
+| DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI a9d7004 |
+| INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.298 LSB | tt, sample 28 | model, extracted dac | CI a9d7004 |
+| Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI a9d7004 |
+| DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | CI a9d7004 |
+| INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | CI a9d7004 |
+| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.103 and 0.123 LSB | fs_hot_low and ss_cold_high | model, extracted dac | CI a9d7004 |
+| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.053 LSB | ff_hot_low | extracted dac | CI a9d7004 |
+| SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.4 dB | fast | model, extracted dac | CI a9d7004 |
+| Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI a9d7004 |
+| Supply current against the plan's target (supply_budget, own row) | at most 208 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI a9d7004 |
+| Model codes against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | slow | model and transistors, extracted dac | CI a9d7004 |
+| Track-and-hold loop phase margin (th_stability) | at least 45 deg | 64.2 deg | slow, 30 uA | schematic | CI a9d7004 |
+| Comparator stage loop phase margin (comparator_stability) | at least 45 deg | 57.8 deg | fast, -10 uA | schematic, extracted dac on the nodes | CI a9d7004 |
+| Comparator memory loop phase margin (memory_stability) | at least 45 deg | 74.3 deg | slow, 40 uA | schematic, extracted dac on the nodes | CI a9d7004 |
+| Bias loop phase margin at the IREF pin (bias_stability) | at least 45 deg | 76.7 deg | slow | transistors, extracted dac | CI a9d7004 |
+| First conversion after power-up, 10 us ramp (startup) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI a9d7004 |
+| First conversion after power-up, 1 us ramp (startup_fast, own row) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI a9d7004 |
+| Leg 1 at the first leg decision, 10 us ramp (startup_leg_error, own row) | within 15.6 nA | -1.46 nA | fast | transistors, extracted dac | CI a9d7004 |
+| Leg 1 at the first leg decision, 1 us ramp (startup_leg_error_fast, own row) | within 15.6 nA | +12.0 nA | fs_hot | transistors, extracted dac | CI a9d7004 |
+| Reset release to the first DONE, both ramps (startup_first_done and _fast, own rows) | at most 4 us | 3.770 us | slow | transistors | CI a9d7004 |
+| Leg 1 at the first leg decision, bias and dac alone, both ramps (bias_startup_leg_error, own row) | within 15.6 nA | +13.9 nA | fs_hot, 1 us ramp | bias and extracted dac | CI a9d7004 |
+| Failures of the SAR bench around the model (logic_bench) | 0 | 0 | Icarus | model and RTL | CI a9d7004 |
+| Unknown outputs and wrong levels in reset (logic_reset) | 0 | 0 | Icarus | RTL | CI a9d7004 |
+| Route violations of the SAR logic (flow_violations) | 0 | 0 | OpenROAD | routed logic, kit cells | CI a9d7004 |
+| Setup slack with a 5 % derate (flow_setup_slack) | at least 0 ns | 2.945 ns | slow | routed logic, kit cells | CI a9d7004 |
+| Hold slack with a 5 % derate (flow_hold_slack) | at least 0 ns | 0.160 ns | fast | routed logic, kit cells | CI a9d7004 |
+| Dac DNL from its leg currents (dac_dnl, own row) | at most 0.25 LSB | 0.045 LSB | fs_hot | extracted dac | CI a9d7004 |
+| Dac DNL, worst of 30 samples (dac_dnl_mismatch, own row) | at most 0.25 LSB | 0.231 LSB | slow, sample 28 | extracted dac | CI a9d7004 |
+| Comparator threshold, 10 and 40 uA nodes (comparator_threshold, own row) | within 10 nA | -0.50 nA | slow | transistors, extracted dac | CI a9d7004 |
+| Comparator threshold, 30 samples (comparator_threshold_mismatch, own row) | within 10 nA | +83.2 nA | tt, 40 uA, sample 4 | transistors, extracted dac | CI a9d7004 |
+| Comparator noise estimate (comparator_noise, own row) | at most 10 nA | 17.6 nA | fast, 40 uA | schematic | CI a9d7004 |
 
 Every row of the specification is met, the stretch DNL included. The rows marked own row are the project's. Of
 those, the supply current against the plan's 208 uA target, the comparator threshold under mismatch and the
@@ -194,7 +194,7 @@ to one named run. With tests/cases/model_ideal.txt the model gives the ideal tra
 ## Curves
 
 The curves below are from CI 55432d1, before the bias went to its 70 uA budget and gained its start-up
-drive, and were not redrawn. The tables above give the figures of CI b2c6daf.
+drive, and were not redrawn. The tables above give the figures of CI a9d7004.
 
 The DNL and INL of the model at the sample of the mismatch set with the worst DNL, sample 16 at tt of CI 55432d1
 (`make plots PLOT_RUN=... PLOT_SAMPLE=tt_sample_16 PLOT_CORNER=fast`). The largest steps fall at the major
@@ -238,7 +238,7 @@ and III) from charge into current. Each block of that converter is replaced as f
 
 ## Known limits
 
-The figures are from CI b2c6daf unless another run is named.
+The figures are from CI a9d7004 unless another run is named.
 
 - The supply current reads 212.5 uA at tt against the plan's target of 208 uA, with the bias at 68.6 uA of its
   70 uA budget. The specification's 300 uA is met.
