@@ -113,13 +113,14 @@ voltage.
 
 ## Performance
 
-Every figure below was measured by the clean-clone CI run of commit b2c6daf (`bash .ci/run`) on 2026-12-21, here
+Every figure below was measured by the clean-clone CI run of commit a9d7004 (`bash .ci/run`) on 2026-12-21, here
 called CI a9d7004. Its corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high R and C), fast (ff,
 1.9 V, 85 C, low R and C) and fs_hot (fast nfet, slow pfet, 1.7 V, 85 C). Rows with a sample count take
 fixed-seed mismatch draws at tt, or at the corners that the row names. The source column says what was simulated:
 the transistors with the dac extracted from its layout (Magic, capacitance only) and the other analog blocks from
 their schematics with junction areas and estimated wire loads, the schematic alone, or the real-number model with
-block figures simulated at the same corner and sample.
+block figures simulated at the same corner and sample. The two rows of the crossings name the CI run of
+b2c6daf, which ran the same benches after a9d7004 and added only the open list's new row.
 
 | Row | Limit | Measured (worst) | Worst at | Source | Run |
 |---|---|---|---|---|---|
@@ -132,8 +133,8 @@ block figures simulated at the same corner and sample.
 | Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI a9d7004 |
 | DNL at slow, fast and fs_hot without mismatch (dnl_corners, own row) | at most 0.9 LSB | 0.103 LSB | fs_hot | model, extracted dac | CI a9d7004 |
 | INL at slow, fast and fs_hot without mismatch (inl_corners, own row) | at most 1.5 LSB | 0.071 LSB | fs_hot | model, extracted dac | CI a9d7004 |
-| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.103 and 0.123 LSB | fs_hot_low and ss_cold_high | model, extracted dac | CI a9d7004 |
-| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.053 LSB | ff_hot_low | extracted dac | CI a9d7004 |
+| DNL and INL at the eight crossings without mismatch (signoff/crossed.toml, own rows) | at most 0.9 and 1.5 LSB | 0.103 and 0.123 LSB | fs_hot_low and ss_cold_high | model, extracted dac | CI b2c6daf |
+| Dac DNL at the eight crossings (signoff/crossed.toml, own row) | at most 0.25 LSB | 0.053 LSB | ff_hot_low | extracted dac | CI b2c6daf |
 | SFDR, -0.1 dBFS sine at 119.995 kHz (sfdr) | at least 45 dB | 67.4 dB | fast | model, extracted dac | CI a9d7004 |
 | Supply current, both inputs at 30 uA (supply_current) | at most 300 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI a9d7004 |
 | Supply current against the plan's target (supply_budget, own row) | at most 208 uA | 212.5 uA | tt | transistors, extracted dac, logic as kit cells | CI a9d7004 |
