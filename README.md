@@ -34,7 +34,7 @@ pfet, 1.7 V, 85 C). Worst means the worst value over the corners, samples and co
 | function_tt | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | met |
 | code_error | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | met |
 | cm_shift | at most 1 LSB | 1 LSB | tt | transistors, extracted dac | met |
-| comparator_resolve | at most 100 ns | 7.35 ns | slow, 40 uA, -40 C | transistors, extracted dac | met |
+| comparator_resolve | at most 100 ns | 7.35 ns for decisions that follow a leg step (the sign decision after TRACK is not timed) | slow, 40 uA, -40 C | transistors, extracted dac | met |
 | dnl (30 samples) | at most 0.9 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | met |
 | inl (30 samples) | at most 1.5 LSB | 0.298 LSB | tt, sample 28 | model, extracted dac | met |
 | dnl_stretch (30 samples) | at most 0.5 LSB (stretch) | 0.226 LSB | tt, sample 2 | model, extracted dac | met |

@@ -127,7 +127,7 @@ b2c6daf, which ran the same benches after a9d7004 and added only the open list's
 | Code error at five inputs, tt (function_tt) | at most 1.5 LSB | 0 LSB | tt | transistors, extracted dac | CI a9d7004 |
 | Code error at five inputs (code_error) | at most 1.5 LSB | 0 LSB | every corner | transistors, extracted dac | CI a9d7004 |
 | Output movement, zero input, common mode 10 to 30 uA (cm_shift) | at most 1 LSB | 1 LSB | tt | transistors, extracted dac | CI a9d7004 |
-| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.35 ns | slow, 40 uA, -40 C | transistors, extracted dac | CI a9d7004 |
+| Comparator resolves 40 nA, 10 and 40 uA nodes, -40 and 85 C (comparator_resolve) | at most 100 ns | 7.35 ns for decisions that follow a leg step (the sign decision after TRACK is not timed) | slow, 40 uA, -40 C | transistors, extracted dac | CI a9d7004 |
 | DNL, worst of 30 mismatch samples (dnl) | at most 0.9 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI a9d7004 |
 | INL, worst of 30 mismatch samples (inl) | at most 1.5 LSB | 0.298 LSB | tt, sample 28 | model, extracted dac | CI a9d7004 |
 | Stretch DNL, worst of 30 samples (dnl_stretch) | at most 0.5 LSB | 0.226 LSB | tt, sample 2 | model, extracted dac | CI a9d7004 |
