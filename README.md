@@ -18,13 +18,12 @@ a MOS R-2R ladder to whichever accumulator node holds less, and nothing is ever 
 ## Results
 
 The table shows every row of the locked specification limits and the project's own rows, as the last whole run
-measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit a9d7004 on 2026-12-21,
-with an empty HOME, here called the CI run of a9d7004. That run ended in SIGNOFF FAIL on one project row,
-supply_budget, which was not yet on the open list and now stands in signoff/pending; nothing else in it failed.
-The rows of signoff/crossed.toml and signoff/dac.toml are from the CI run of b2c6daf, which ran the same benches,
-ended in SIGNOFF OPEN with every other row at the same figure, and passed (make test 3984 s). The CI run of f9887d0 on 2026-12-21, after
-a change to the documents only, repeated every figure of the table and passed (make test 1988 s). In every converter and dac bench the dac is simulated from its
-extracted layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator and
+measured them: the clean-clone CI run (`bash .ci/run`, which calls `make test`) of commit 40db267 on 2026-12-21,
+with an empty HOME, here called the CI run of 40db267. The run passed, with make test taking 2194 s. The
+converter ended in SIGNOFF OPEN on the rows that stand in signoff/pending, and signoff/crossed.toml and
+signoff/dac.toml in SIGNOFF PASS. Every figure in the table equals that of the earlier CI runs of a9d7004 and
+b2c6daf, which the datasheet names. In every converter and dac bench the dac is simulated from its extracted
+layout (Magic, capacitance only, parallel fingers merged), and the bias, track-and-holds, comparator and
 clock generator from their schematic netlists with junction areas and estimated wire loads. The model rows run the
 real-number model with parameters that the same run simulated from those blocks at the same corner and sample. The
 corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -40 C), fast (ff, 1.9 V, 85 C) and fs_hot (fast nfet, slow
